@@ -1,0 +1,19 @@
+# tahr_ldo build and checks
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build function test
+
+# build from source, then the function bench at typical
+all: function
+
+build: seq
+
+function: build
+	signoff sim signoff/ldo.toml function --corner tt
+
+# own tests, then sign-off of every configuration
+test: build
+	tclsh tests/run.tcl $(CONFIGS)
+
+include rtl/seq.mk

@@ -1,0 +1,55 @@
+tahr_ldo wake time at 1 mA
+* The whole macro, its sequencer in d_cosim, wakes from EN into 100 pF and
+* 1.4 kOhm (1 mA at 1.4 V) at {vdd}. t_settle_us runs from EN to the last time
+* VOUT is outside 1.4 V +-2%. VOUT outside that band at or after PGOOD, or no
+* PGOOD, gives no figure.
+.include spice/tahr_ldo.spice
+.include spice/ldo_core.spice
+.include spice/ldo_seq_cosim.spice
+
+Vin vin 0 {vdd}
+
+* reference, clock and enable through 10 kOhm, 10 ns edges
+Vref vref_src 0 0.5
+Rref vref_src vref 10k
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
+Rclk clk_src clk 10k
+Ven en_src 0 pwl(0 0 2u 0 2.01u {vdd})
+Ren en_src en 10k
+
+Xdut vin 0 vout vref clk en pgood tahr_ldo
+
+* load
+Cload vout 0 100p
+Rload vout 0 1.4k
+Cpgood pgood 0 5f
+
+.control
+save v(vout) v(pgood) v(en) v(vin)
+tran 20n 40u 0 50n
+
+* enable and power-good instants
+let en_high = v(en) gt 0.5*v(vin)
+let t_en = vecmin(time + 1*(1 - en_high))
+let pg_high = v(pgood) gt 0.5*v(vin)
+let t_pgood = vecmin(time + 1*(1 - pg_high))
+
+* last instant outside the 2% band
+let outside = abs(v(vout) - 1.4) gt 0.028
+let t_last = vecmax(time*outside)
+meas tran vout_peak max v(vout) from=0 to=40u
+echo "vout_peak_v = $&vout_peak"
+if t_pgood gt 40u
+  echo "wake: PGOOD never rose; no figure"
+else
+  let t_pgood_us = (t_pgood - t_en)*1e6
+  echo "t_pgood_us = $&t_pgood_us"
+  if t_last ge t_pgood
+    echo "wake: VOUT is outside 1.4 V +-2% at or after PGOOD; no figure"
+  else
+    let t_settle = (t_last - t_en)*1e6
+    echo "t_settle_us = $&t_settle"
+  end
+end
+.endc
+.end

@@ -1,0 +1,38 @@
+* ldo_sre: slew-rate enhancement on the pass gate
+* An undershoot on VOUT couples through Ca into the gate A of XM24, a PMOS common-source
+* stage loaded by Rb, whose output B turns on XM14 to pull VG down.
+* Ports: VIN VSS EN IB VOUT VG
+* Signs: VOUT -> A non-inverting (Ca, high-pass at 1/(Ra Ca), ~1.2 us); A -> B
+*   inverting; B -> VG inverting (XM14 sinks); so VOUT down pulls VG down, Mp up.
+* Budget at tt: reference 1.05 uA, XM24 0.57 uA.
+* At rest B = 0.57 uA x 150 kOhm = 0.09 V, far under XM14's threshold at every corner:
+*   XM14 is off and adds nothing to the loop.
+* XM14 is kept weak (W/L 1/0.5) and Rb low: with a 10/0.15 device, or with Rb 300-600
+*   kOhm, the loop fell into a 10-50 MHz limit cycle through this path after a 10 mA
+*   step (at 1.95 V, ss_cold, 10 pF for 300 kOhm).
+* EN low: A and the reference gate go to VIN (XM24 off), B to VSS through Rb.
+.subckt ldo_sre VIN VSS EN IB VOUT VG
+
+* enable complement
+XIP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reference: 1 uA from the bias sink
+XSE PE EN IB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDE PE PE VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCE PE EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Ra: biases A at the reference's Vsg; Ra Ca ~ 1.2 us, longer than the 1 us load edges
+XRA PE A VSS sky130_fd_pr__res_high_po_0p35 l=1500
+* Ca: MIM, ~0.8 pF (20 um x 20 um), bottom plate (c1) on VOUT
+XCA A VOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* common-source stage: 1/4 of the reference's W at the same L
+XM24 B A VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRB B VSS VSS sky130_fd_pr__res_high_po_0p35 l=150
+XM14 VG B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire-load estimates (removed when the cell is drawn)
+Cw_a A VSS 5f
+Cw_b B VSS 3f
+.ends ldo_sre

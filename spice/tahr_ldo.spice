@@ -1,0 +1,17 @@
+* tahr_ldo: regulator core with its wake-up sequencer
+* Both loops closed (FB on FBI, VOUT on the sense input). ldo_seq_wrap is
+* defined by spice/ldo_seq_cosim.spice (d_cosim) or by the gate-level netlist
+* build/seq/ldo_seq_gl.spice; a deck includes exactly one of them.
+.subckt tahr_ldo VIN VSS VOUT VREF CLK EN PGOOD
+
+* sequencer
+Xseq VIN VSS EN CLK BIAS_EN AMP_EN PASS_EN PGOOD ldo_seq_wrap
+
+* regulator
+Xcore VIN VSS VOUT VREF BIAS_EN AMP_EN PASS_EN FB FB SNS SNS ldo_core
+
+* estimated wire loads: 100 um of met1 on each enable
+Cw_bias_en BIAS_EN VSS 10f
+Cw_amp_en AMP_EN VSS 10f
+Cw_pass_en PASS_EN VSS 10f
+.ends tahr_ldo
