@@ -17,3 +17,8 @@ test: build
 	tclsh tests/run.tcl $(CONFIGS)
 
 include rtl/seq.mk
+
+# records outside CI
+.PHONY: headroom
+headroom:
+	signoff sim signoff/ldo.toml headroom --corner ss_cold --schematic

@@ -1,7 +1,8 @@
 tahr_ldo shutdown current
 * The whole macro with its gate-level sequencer at {vdd}, EN low: the VIN
-* current averaged over 10-20 us with the clock running (ishdn_ua), and over
-* 30-40 us after the clock has stopped low at 21.2 us, with VOUT in sleep.
+* current averaged over 5-15 us with the clock running (ishdn_ua), and over
+* 20-30 us after the clock has stopped low at 15.2 us, with VOUT in sleep.
+* Steps of 0.5 ns resolve the charge of each clock edge at the input cell.
 .include spice/tahr_ldo.spice
 .include spice/ldo_core.spice
 .include build/seq/ldo_seq_gl.spice
@@ -12,7 +13,7 @@ Vin vin 0 {vdd}
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
 Vclk clk_run 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
-Bclk clk_src 0 v = v(clk_run)*(time < 21.2u ? 1 : 0)
+Bclk clk_src 0 v = v(clk_run)*(time < 15.2u ? 1 : 0)
 Rclk clk_src clk 10k
 Ven en_src 0 0
 Ren en_src en 10k
@@ -25,10 +26,10 @@ Cpgood pgood 0 5f
 
 .control
 save v(vout) v(pgood) i(vin)
-tran 20n 40u 0 50n
-meas tran running avg i(vin) from=10u to=20u
-meas tran stopped avg i(vin) from=30u to=40u
-meas tran vout_sleep avg v(vout) from=10u to=40u
+tran 0.5n 30u 0 0.5n
+meas tran running avg i(vin) from=5u to=15u
+meas tran stopped avg i(vin) from=20u to=30u
+meas tran vout_sleep avg v(vout) from=5u to=30u
 let ishdn = -running*1e6
 let ishdn_stopped = -stopped*1e6
 let clock_share = (stopped - running)*1e9

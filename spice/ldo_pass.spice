@@ -1,15 +1,21 @@
 * ldo_pass: pass device, divider, sleep clamps and soft start
 * Mp passes VIN to VOUT under control of VG; R1/R2 = 9/5 units return FB = VOUT/2.8.
-* EN low: a PMOS clamp holds VG at VIN and an NMOS pulls VOUT to VSS. EN high: the
-* clamp's gate ramps to VIN in about 1.5 us, while a current into FB, turned off by a
-* slower ramp, lifts FB above VREF and lets the closed loop bring VOUT up over a few us.
+* EN low: a PMOS clamp holds VG at VIN and an NMOS pulls VOUT to VSS. EN high: a kick
+* current into FB lifts the amplifier's N1 while the clamp and the pull-down let go
+* (about 1-2 us). When Mp first conducts, a replica of Mp (1/40) feeds FB, so the loop
+* closes with VOUT near 0 V and Mp's current near 0.25 mA instead of overshooting; the
+* same conduction starts the ramp SSR, which closes the replica's path into FB over a few
+* us and brings VOUT monotonically to 1.4 V.
 * Ports: VIN VSS EN VG VOUT FB
-* Signs: VG -> VOUT inverting (Mp); VOUT -> FB non-inverting, 1/2.8; soft-start
-* current -> FB non-inverting, so it lowers VOUT's target while it flows.
-* Budget: divider 4.0 uA at 1.4 V, tt; clamps and soft start draw leakage only at rest.
+* Signs: VG -> VOUT inverting (Mp); VOUT -> FB non-inverting, 1/2.8; kick and replica
+* currents -> FB non-inverting, so each lowers VOUT's target while it flows; VG -> replica
+* current inverting (VG down, Mp and replica on), so the replica opposes a fall of VG.
+* Budget: divider 4.0 uA at 1.4 V, tt. Soft start draws only while waking: kick 15-42 uA
+* (ss_cold-ff_hot) until the clamp lets go, replica up to ~9 uA until SSR reaches VIN.
+* At rest both paths into FB leak 14 pA at ff_hot (1 uV on FB); in sleep, leakage only.
 * Mp at ss_cold, 1.65 V, VOUT 1.4 V: VG 0.42 V for 10 mA, gm*ro 17. Mp off (VG = VIN,
 * 1.95 V across): 2.2 pA at ff, 27 C and 2.9 nA at ff, 105 C. Whole cell asleep at 1.95 V:
-* 0.5 nA at ff, 27 C.
+* 0.54 nA at ff, 27 C.
 .subckt ldo_pass VIN VSS EN VG VOUT FB
 
 * local inverter
@@ -36,27 +42,40 @@ XR2C R2B R2C VSS sky130_fd_pr__res_high_po w=1.41 l=107
 XR2D R2C R2D VSS sky130_fd_pr__res_high_po w=1.41 l=107
 XR2E R2D VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107
 
-* output pull-down: ~0.3 mA at 1.4 V, takes 100 pF from 1.4 V to 0.1 V in 0.6 us
-XMPD VOUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output pull-down: ~0.3 mA at 1.4 V, takes 100 pF from 1.4 V to 0.1 V in 0.6 us; held
+* on until the clamp lets go, against gm4's current into VOUT while N1 is low
+XMPD VOUT PDG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clamp release: 0.42/20 starves the charge of CLG, about 1.5 us to VIN
+* clamp release: 0.42/20 starves the charge of CLG, 1.3-1.9 us to VIN - 0.6 V
 XMCP CA ENB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMCS CLG ENB CA VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMCN CLG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 400 fF: the clamp lets go only after the amplifier's N1 has left its low rail
-XCCL CLG VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 800 fF: long enough for the kick to lift N1 at ff_hot before VG is let go
+XCCL CLG VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * gate clamp: W 4 pulls the 1.4-3 pF gate to VIN within 35 ns when EN falls
 XMCL VG CLG VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* soft-start ramp: the same starved inverter into 1.6 pF, about 4 us to VIN
-XMSP SA ENB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-down gate: CLG inverted; L 1 bounds the crossing current while CLG ramps
+XMDP PDG CLG VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDN PDG CLG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* kick into FB: 15-42 uA at CLG = 0 (ss_cold-ff_hot), 2.5-7 times the 6 uA that holds
+* FB at VREF with VOUT at 0; it fades with the clamp, and leaks picoamperes at CLG = VIN
+XMKA KA ENB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKB FB CLG KA VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* soft-start ramp: the trigger, 1/222 of Mp, conducts only once Mp does, so SSR starts
+* when the loop has brought VG down; 0.42/20 then limits the charge of 0.8 pF (under
+* load about 2 us to VIN; at no load the trigger's own current sets a slower ramp)
+XMST SA VG VIN VIN sky130_fd_pr__pfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMSS SSR ENB SA VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSN SSR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCSS SSR VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCSS SSR VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* soft-start current into FB: switch off in sleep; W/L 2/2 sources 10-20 uA at SSR = 0
-* (ss_cold-tt), above the 6 uA that holds FB at VREF with VOUT at 0, and falls to nothing
-* as SSR rises; at SSR = VIN it leaks picoamperes, microvolts at FB
-XMIA IA ENB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica of Mp, 1/40 (W 50, L 0.25): 0.25 mA through Mp puts the 6 uA on FB, so the
+* loop closes near VOUT = 0 V; ~0.1 pF on VG
+XMRP IA VG VIN VIN sky130_fd_pr__pfet_01v8 w=50 l=0.25 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* envelope: W/L 2/2 passes 1.7-3.6 times the 6 uA at SSR = 0 (ss_cold-ff_hot) and
+* nothing at SSR = VIN, so SSR hands FB back to the divider alone
 XMIB FB SSR IA VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ldo_pass

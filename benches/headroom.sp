@@ -1,0 +1,136 @@
+tahr_ldo headroom at full load
+* ldo_core at {vdd} and 10 mA, loops closed: Vds - Vdsat of every device that
+* must stay saturated, at the operating point (run it with --schematic, which
+* keeps device names; the record is at ss_cold, 1.65 V, design review R6).
+.include spice/ldo_core.spice
+
+Vin vin 0 {vdd}
+Vref vref_src 0 0.5
+Rref vref_src vref 10k
+Xdut vin 0 vout vref vin vin vin fb fb sns sns ldo_core
+Cload vout 0 100p
+Iload vout 0 10m
+
+.control
+op
+let vout_op = v(vout)
+echo "vout_op_v = $&vout_op"
+let least = 10
+let headroom_mp = @m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xpass.xmp.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_mp_v = $&headroom_mp"
+if headroom_mp lt least
+  let least = headroom_mp
+end
+let headroom_gm4 = @m.xdut.xafb.xg4.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xafb.xg4.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_gm4_v = $&headroom_gm4"
+if headroom_gm4 lt least
+  let least = headroom_gm4
+end
+let headroom_gm4_sink = @m.xdut.xafb.xsk.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xafb.xsk.msky130_fd_pr__nfet_01v8[vdsat]
+echo "headroom_gm4_sink_v = $&headroom_gm4_sink"
+if headroom_gm4_sink lt least
+  let least = headroom_gm4_sink
+end
+let headroom_av_tail = @m.xdut.xafb.xtc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xafb.xtc.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_av_tail_v = $&headroom_av_tail"
+if headroom_av_tail lt least
+  let least = headroom_av_tail
+end
+let headroom_av_pair_sense = @m.xdut.xafb.xpc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xafb.xpc.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_av_pair_sense_v = $&headroom_av_pair_sense"
+if headroom_av_pair_sense lt least
+  let least = headroom_av_pair_sense
+end
+let headroom_av_pair_level = @m.xdut.xafb.xpd.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xafb.xpd.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_av_pair_level_v = $&headroom_av_pair_level"
+if headroom_av_pair_level lt least
+  let least = headroom_av_pair_level
+end
+let headroom_tail_a = @m.xdut.xamp.xta.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xta.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_tail_a_v = $&headroom_tail_a"
+if headroom_tail_a lt least
+  let least = headroom_tail_a
+end
+let headroom_tail_b = @m.xdut.xamp.xtb.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xtb.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_tail_b_v = $&headroom_tail_b"
+if headroom_tail_b lt least
+  let least = headroom_tail_b
+end
+let headroom_pair_a = @m.xdut.xamp.xpa.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xpa.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_pair_a_v = $&headroom_pair_a"
+if headroom_pair_a lt least
+  let least = headroom_pair_a
+end
+let headroom_pair_b = @m.xdut.xamp.xpb.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xpb.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_pair_b_v = $&headroom_pair_b"
+if headroom_pair_b lt least
+  let least = headroom_pair_b
+end
+let headroom_fold_sink_a = @m.xdut.xamp.xna.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xna.msky130_fd_pr__nfet_01v8[vdsat]
+echo "headroom_fold_sink_a_v = $&headroom_fold_sink_a"
+if headroom_fold_sink_a lt least
+  let least = headroom_fold_sink_a
+end
+let headroom_fold_sink_b = @m.xdut.xamp.xnb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xnb.msky130_fd_pr__nfet_01v8[vdsat]
+echo "headroom_fold_sink_b_v = $&headroom_fold_sink_b"
+if headroom_fold_sink_b lt least
+  let least = headroom_fold_sink_b
+end
+let headroom_cascode_a = @m.xdut.xamp.xka.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xka.msky130_fd_pr__nfet_01v8[vdsat]
+echo "headroom_cascode_a_v = $&headroom_cascode_a"
+if headroom_cascode_a lt least
+  let least = headroom_cascode_a
+end
+let headroom_cascode_b = @m.xdut.xamp.xkb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xkb.msky130_fd_pr__nfet_01v8[vdsat]
+echo "headroom_cascode_b_v = $&headroom_cascode_b"
+if headroom_cascode_b lt least
+  let least = headroom_cascode_b
+end
+let headroom_mirror_a = @m.xdut.xamp.xla.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xla.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_mirror_a_v = $&headroom_mirror_a"
+if headroom_mirror_a lt least
+  let least = headroom_mirror_a
+end
+let headroom_mirror_b = @m.xdut.xamp.xlb.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xlb.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_mirror_b_v = $&headroom_mirror_b"
+if headroom_mirror_b lt least
+  let least = headroom_mirror_b
+end
+let headroom_mirror_cascode_a = @m.xdut.xamp.xqa.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xqa.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_mirror_cascode_a_v = $&headroom_mirror_cascode_a"
+if headroom_mirror_cascode_a lt least
+  let least = headroom_mirror_cascode_a
+end
+let headroom_mirror_cascode_b = @m.xdut.xamp.xqb.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xqb.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_mirror_cascode_b_v = $&headroom_mirror_cascode_b"
+if headroom_mirror_cascode_b lt least
+  let least = headroom_mirror_cascode_b
+end
+let headroom_stage2 = @m.xdut.xamp.xs2.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xs2.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_stage2_v = $&headroom_stage2"
+if headroom_stage2 lt least
+  let least = headroom_stage2
+end
+let headroom_stage2_mirror = @m.xdut.xamp.xm2o.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xm2o.msky130_fd_pr__nfet_01v8[vdsat]
+echo "headroom_stage2_mirror_v = $&headroom_stage2_mirror"
+if headroom_stage2_mirror lt least
+  let least = headroom_stage2_mirror
+end
+let headroom_bias_mirror = @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_bias_mirror_v = $&headroom_bias_mirror"
+if headroom_bias_mirror lt least
+  let least = headroom_bias_mirror
+end
+let headroom_bias_multiplier = @m.xdut.xbias.xmn2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmn2a.msky130_fd_pr__nfet_01v8[vdsat]
+echo "headroom_bias_multiplier_v = $&headroom_bias_multiplier"
+if headroom_bias_multiplier lt least
+  let least = headroom_bias_multiplier
+end
+let headroom_bias_sink = @m.xdut.xbias.xmea.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmea.msky130_fd_pr__nfet_01v8[vdsat]
+echo "headroom_bias_sink_v = $&headroom_bias_sink"
+if headroom_bias_sink lt least
+  let least = headroom_bias_sink
+end
+echo "headroom_min_v = $&least"
+.endc
+.end

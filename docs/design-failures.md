@@ -55,3 +55,104 @@ after the pass enable at ss_hot against a stand-in loop, too slow for the
 wake budget of about 8 us between pass enable and VOUT within 2 %. One
 0.42/20 um starving device into 1.6 pF gives 2.1 to 5.3 us over the four
 corners.
+
+## Regulation loop
+
+### Feedforward device cancelled by its own return sink
+The first ldo_afb mirrored the return sink from a replica of the stage-2
+device gated by N1, so the sink followed N1 too. Its N1 to VOUT path (20 uA
+worth) outweighed gm4's (16 uA worth) with the opposite sign, and the
+active-feedback loop had almost no phase margin. The sink is now a fixed
+mirror of the 1 uA reference.
+
+### Feedforward device far from its ratio at L 0.15 um
+With 0.25 to 0.4 V across gm4 against about 1.2 V across the stage-2 device,
+DIBL at L 0.15 um left gm4 at 3 times the stage-2 current instead of 16 (2 uA
+instead of 16 uA). Both devices are now at L 1 um, where the ratio holds to
+78-87 % over tt, ss_cold and ff_hot.
+
+### Systematic offset of the folded mirror
+With N1 a short-channel Vsg under VIN and the mirror's diode a long-channel
+Vsg under VIN, the 0.4 V difference of their Vds gave 7.5 mV at FB (1.5 % of
+VOUT) once gm1 was small. Low-voltage cascodes on the PMOS mirror hold both
+drains at VIN - 1 uA x 150 kOhm; the offset is below 0.2 mV at tt.
+
+### Active-feedback loop unstable from 500 uA to 10 mA
+With a current-source pull-up on VG, the path from N1 to VOUT through VG had
+two poles (VG and VOUT) and about 100 times gm4's gain, so the inner loop
+crossed unity at 6 to 13 MHz with -16 to +2 degrees. A resistor pull-up and a
+diode scaled Mp/200 on VG make VG's conductance follow gm3, so the VG pole
+rises with load; Av was lowered to about 1.7 and gm4's gate (most of the
+0.7 pF on N1) kept on N1, which sets k = Cm/(Cm + C(N1)) near 0.12.
+
+### Main loop crossing above the inner loop at no load
+A main-loop unity gain near 1 MHz against an inner crossing near 0.5 MHz at
+0 mA and 100 pF gave 10 to 30 degrees. gm1 was too large for Av Cm (eq. 9 of
+the reference), and the degeneration resistor's own capacitance shunts it
+above 0.6 MHz, lifting gm1 back to the pair's gm. Smaller tails with 3.6 MOhm
+of degeneration left a loop-gain shelf at -8 to -11 dB above 1 MHz (gain
+margin 5 to 8 dB at 10 pF). The kept fix is 3 MOhm of degeneration plus
+current division in the pair (a third of each side to the folded node),
+gm1 near 0.1 uS. Division alone (1/50, no resistor) removed the shelf too but
+left stage 1 about 12 nA of output current: a 35 us wake and a 40 us recovery
+from a 10 mA step at ss_cold.
+
+### False operating point at 3 to 10 mA
+At ss_hot and ff_hot, with the dump devices of the divided pair draining to
+VSS, the DC solution with a load current source could sit at VOUT = -0.8 V,
+FB = -0.3 V and VG = VIN: a dump device pulled its source under the folded
+node, the INP device conducted backwards and pushed N1 to VIN. The check of
+VOUT at every loop bench's operating point found it. The dump devices now
+drain into an NMOS diode (about 0.5 V), so the sources stay above the folded
+nodes.
+
+### Feedback amplifier's level moved with the bias current
+A local level of 1 uA x 500 kOhm spread from 0.38 V (ss_cold) to 0.69 V
+(ff_hot) and railed X at ff_hot (0.07 V). An NMOS diode in weak inversion
+(0.42 to 0.56 V) replaced it; X still sits at 0.10 V at ss_cold.
+
+### Limit cycle through the slew-rate enhancement
+With M14 at 10/0.15 um, then 4/0.5 um, and Rb at 600 kOhm, VOUT locked into a
+relaxation oscillation near 10 MHz (0.5 to 0.8 V peak to peak, N1 railed)
+after a fast load ramp or a 10 mA step at 1.95 V, around VOUT, Ca, the common
+source stage, M14 and VG. Rb = 300 kOhm still rang at 25 to 50 MHz after a
+step at ss_cold, 1.95 V, 10 pF; without the SRE, VOUT fell to 0 V on the same
+step. M14 at 1/0.5 um with Rb = 150 kOhm shows no ringing after 1 us steps at
+the four corners, 10 and 100 pF, 1.65 and 1.95 V, at the cost of a larger
+undershoot.
+
+### Light-load transient (open)
+At light load Mp carries about 34 uA, and the proportional path from VOUT to
+VG has a gain of only 2 to 3: it is bounded by the inner loop's margin at
+10 pF, the integral path is limited by the small gm1, and the SRE must stay
+weak. A 1 us load step of 10 mA gives 770 to 980 mV of undershoot and 250 to
+555 mV of overshoot over the corners, and a load ramp of 10 mA in 50 us gives
+-15 % and +18 % at the ramp's corners (a 5 ms ramp stays within 0.35 %). The
+function bench, first written with that 50 us ramp, now ramps over 2 ms, so
+that it checks regulation across the load range; the step rows judge the
+transient and stay open in signoff/pending. A larger Av (which needs VREF in
+ldo_afb, a change of the architecture) or more current in Mp at no load are
+the candidates.
+
+## Sequencer
+
+### Clock running in sleep drew 90 to 150 nA
+With a kit clkbuf_1 as the CLK input cell and the clock reaching the two
+synchroniser flops and the clock gate, as the plan had it, the gate-level
+view drew 91.2 nA more at tt (152 nA at ff) with the clock running than
+stopped, at 1.95 V and 27 C, against the 20 nA that design review R9 allows.
+The input cell conducts on each 10 ns edge that arrives through 10 kOhm, and
+the clock nodes inside three clocked cells are charged from VIN every cycle.
+The CLK input cell is now an and2_1 gated by the buffered EN, in both views:
+in sleep no node charged from VIN switches, and the difference is 0.01 nA
+(tt) and 0.03 nA (ff). EN rising while CLK is high then gives the
+synchroniser's first flop an edge at the moment its clear is released; the
+second flop resolves it (bias_en 0.80 us after EN in that case).
+
+### Gate-level view miscounts at a 1 to 2 ns time step
+With a 2 ns maximum step, ngspice took the gated clock edge, the flop outputs
+and the next-state logic within one step, and the master latches took the new
+D (a numerical hold violation): amp_en, pass_en and pgood came after 2, 1 and
+1 cycles instead of 3, 2 and 12. Tighter tolerances and gear integration did
+not cure it; a 0.2 ns maximum step did. Decks that wake the gate-level view
+(iq) use 0.2 ns; the sleep deck uses 0.5 ns.
