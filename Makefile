@@ -22,3 +22,12 @@ include rtl/seq.mk
 .PHONY: headroom
 headroom:
 	signoff sim signoff/ldo.toml headroom --corner ss_cold --schematic
+
+# wake into 10 mA at every corner and both supply ends
+.PHONY: wake-loaded
+wake-loaded: build
+	status=0; \
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim signoff/ldo.toml wake --corner $$corner --at rload=140 --at vdd=1.65,1.95 || status=1; \
+	done; \
+	exit $$status

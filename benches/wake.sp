@@ -1,8 +1,8 @@
 tahr_ldo wake time at 1 mA
 * The whole macro, its sequencer in d_cosim, wakes from EN into 100 pF and
-* 1.4 kOhm (1 mA at 1.4 V) at {vdd}. t_settle_us runs from EN to the last time
-* VOUT is outside 1.4 V +-2%. VOUT outside that band at or after PGOOD, or no
-* PGOOD, gives no figure.
+* {rload} (1.4 kOhm, 1 mA at 1.4 V, unless given) at {vdd}. t_settle_us runs
+* from EN to the last time VOUT is outside 1.4 V +-2%. VOUT outside that band
+* at or after PGOOD, or no PGOOD, gives no figure.
 .include spice/tahr_ldo.spice
 .include spice/ldo_core.spice
 .include spice/ldo_seq_cosim.spice
@@ -20,8 +20,9 @@ Ren en_src en 10k
 Xdut vin 0 vout vref clk en pgood tahr_ldo
 
 * load
+.param rload=1.4k
 Cload vout 0 100p
-Rload vout 0 1.4k
+Rload vout 0 {rload}
 Cpgood pgood 0 5f
 
 .control

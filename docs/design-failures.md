@@ -56,6 +56,44 @@ wake budget of about 8 us between pass enable and VOUT within 2 %. One
 0.42/20 um starving device into 1.6 pF gives 2.1 to 5.3 us over the four
 corners.
 
+### Wake overshoot of the first soft start
+In the whole macro at tt, the first soft start let VOUT go from 0 to 1.27 V
+in 0.2 us, peak at 1.755 V and ring for 4 us. Its current into FB falls from
+the moment PASS_EN rises and crossed the 6 uA that holds VOUT at 0 about 1 us
+later, before the clamp let go; by then N1 had wound past its operating point,
+so VG fell at once and Mp charged VOUT at milliamperes. An ideal current into
+FB, held and then ramped to zero over 2 or 4 us, still peaked at 1.76 V: VOUT
+stays at 0 while N1 slews (0.2 to 0.4 V/us) across the dead zone between
+VG = VIN and Mp's threshold, the loop is open there, and VOUT catches up in
+one jump. No ramp timed from PASS_EN serves every corner. A replica of Mp
+(1/40) now feeds FB through an envelope device, so the loop closes the moment
+Mp conducts, and Mp's conduction (a 1/222 trigger on VG) starts the ramp that
+closes the replica's path over a few us.
+
+### Replica alone: a jump when N1 arrives before the clamp lets go
+With the replica and no other help, ss_hot still peaked at 1.63 V: N1 reached
+its operating level while the clamp held VG and wound below it, and N1
+recovers at only 0.3 V/us once Mp conducts. A kick current into FB, gated by
+the clamp's own ramp, lifts N1 while the clamp holds VG and fades with it,
+and the pull-down on VOUT is held until the clamp lets go. Peaks are now
+1.408 to 1.413 V at tt, ss_cold and ss_hot.
+
+### Wake overshoot at ff_hot (open)
+At ff_hot VOUT already rises before PASS_EN (0.06 V against the pull-down)
+and peaks at 1.92 V about 1.5 us after it. Between AMP_EN and PASS_EN the
+amplifier sees FB = 0 and winds N1 below its operating point (0.90 V against
+1.16 V), gm4 sources into VOUT and the stage-2 mirror pulls VG against the
+clamp. Larger or longer kicks did not help at ff_hot and pushed tt and
+ss_cold past 16 us. N1 must be held near its operating level until PASS_EN,
+or slew faster, which is a change of ldo_erramp or of ldo_afb's gm4.
+
+### Wake at 10 mA settles late (open)
+A wake into 140 Ohm (10 mA) at tt brings VOUT within 2 % only 18.0 us after
+EN, after PGOOD (17.5 us in that run). Once the soft start hands FB back to
+the divider, N1 moves from its no-load to its 10 mA level at 0.02 to 0.1 V/us
+(small error on FB, small gm1). It is the same light-load speed limit as the
+load steps.
+
 ## Regulation loop
 
 ### Feedforward device cancelled by its own return sink
