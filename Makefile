@@ -31,3 +31,12 @@ wake-loaded: build
 		signoff sim signoff/ldo.toml wake --corner $$corner --at rload=140 --at vdd=1.65,1.95 || status=1; \
 	done; \
 	exit $$status
+
+# no-load ring-down at every corner
+.PHONY: ringdown
+ringdown:
+	status=0; \
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim signoff/ldo.toml ringdown --corner $$corner --at vdd=1.65,1.95 || status=1; \
+	done; \
+	exit $$status

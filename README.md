@@ -27,7 +27,50 @@ power-good.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/ldo.toml` on 2026-12-23,
+simulated on the schematic (no cell is drawn yet) at the four locked corners:
+tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V, 105 C) and ff_hot
+(1.95 V, 105 C), and at the supply and load points that each row names. The
+worst case is given with where it occurs. Rows that are open are listed, with
+their reasons, in `signoff/pending`, which `make test` prints; every run also
+leaves the full table in build/signoff/ldo/spec/table.md.
+
+| row | figure | limit | worst | where | state |
+|---|---|---|---|---|---|
+| function_typ | output error, 0-10 mA after PGOOD, tt | -1 to 1 % | 0.84 % | tt | met |
+| function | output error, 0-10 mA after PGOOD | -2.5 to 2.5 % | 1.37 % | ss_hot | met |
+| iq | quiescent current, no load | <= 60 uA | 59.8 uA | tt, 1.8 V, 27 C | met |
+| shutdown | shutdown current | <= 1 uA | 0.0015 uA | ff_hot, 1.95 V, 27 C | met |
+| shutdown_hot | shutdown current, 105 C (stretch) | <= 5 uA | 0.041 uA | ff_hot, 1.95 V, 105 C | met |
+| pm | main-loop phase margin | >= 45 deg | 64 deg | ff_hot, 0 mA, 100 pF, 1.95 V | met |
+| pm_stretch | main-loop phase margin (stretch) | >= 60 deg | 64 deg | ff_hot, 0 mA, 100 pF, 1.95 V | met |
+| pm_afb | active-feedback loop phase margin | >= 45 deg | 33.1 deg (45.9 at tt) | ss_cold, 0 mA, 10 pF, 1.95 V | open |
+| gm | main-loop gain margin | >= 10 dB | 8.4 dB (12.8 at tt) | ss_cold, 50 uA, 10 pF, 1.95 V | open |
+| undershoot | undershoot, 0.1 to 10 mA in 1 us, 100 pF | <= 200 mV | 979 mV (884 at tt) | ff_hot, 1.65 V | open |
+| overshoot | overshoot, 10 to 0.1 mA in 1 us, 100 pF | <= 200 mV | 555 mV (548 at tt) | ff_hot, 1.95 V | open |
+| loadreg | VOUT at 10 mA against 0 mA, 1.65 V | -1 to 1 % | -0.93 % | ff_hot | met |
+| accuracy | output error at 1 mA, mean +- 3 sigma of 30 samples | -2.5 to 2.5 % | -107 % (-94 to +74 at tt) | ff_hot | open |
+| wake | EN to VOUT within 2 %, 1 mA | <= 20 us | 17.6 us | ss_hot, 1.65 V | met |
+| startup | bias start-up | <= 3 us | 1.18 us | ss_cold | met |
+| model | model's undershoot against the transistors' | -20 to 20 % | no model yet | - | open |
+| seq_* | sequencer bench, reset test, flow | as locked | not built yet | - | open |
+
+This first cut regulates across the load range at every corner, but three
+weaknesses stand open. Its response to fast load changes at light load is
+slow: a 10 mA step in 1 us moves VOUT by 250 to 980 mV, and the function
+bench therefore ramps the load over 2 ms, so that it judges regulation and
+leaves the transient to the step rows. The first stage's transconductance is
+so small (about 0.1 uS) that stage mismatch gives offsets of 100 mV and more.
+At ff_hot the no-load wake peaks at 1.92 V before PGOOD. The causes and the
+candidate fixes are in docs/design-failures.md.
+
+## Records outside CI
+
+| command | what it records |
+|---|---|
+| `make headroom` | Vds - Vdsat of every device that must stay saturated, ss_cold, 1.65 V, 10 mA (least: Mp, 73 mV) |
+| `make ringdown` | no-load ring-down after a 50 uA pulse at 10 and 100 pF, every corner and both supply ends |
+| `make wake-loaded` | wake into 10 mA at every corner and both supply ends (at tt: 19.5 us at 1.65 V, before PGOOD at 20.5 us) |
 
 ## Ports
 

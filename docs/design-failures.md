@@ -172,6 +172,20 @@ transient and stay open in signoff/pending. A larger Av (which needs VREF in
 ldo_afb, a change of the architecture) or more current in Mp at no load are
 the candidates.
 
+### Offset of the low-gm1 first stage (open)
+Over 30 mismatch samples at each corner the output error before trim spreads
+to -94 % / +74 % (mean +- 3 sigma) at tt, and several samples rail the
+amplifier (VOUT at VIN), although the nominal error is -0.2 %. gm1 is about
+0.1 uS (degeneration and current division) against branch currents of
+0.25 to 0.6 uA, so a mismatch of a few percent in the folded sinks, the tails
+or the mirror, some 10 nA, is an input offset of 100 mV or more. gm1 was made
+that small because Av is held to about 1.7 by the spread of its local level
+(eq. 9 of the reference asks gm1 = GBW x Av x Cm). The candidate fix is the
+one that design review R3 names: Av as a differential stage on FB and VREF,
+whose input the main loop balances, with a gain of some 30, so that gm1 can
+be about 10 uS with branch currents near 1 uA. It needs VREF in ldo_afb,
+which its port list does not have yet.
+
 ## Sequencer
 
 ### Clock running in sleep drew 90 to 150 nA
