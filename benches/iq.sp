@@ -1,6 +1,6 @@
 tahr_ldo quiescent current
 * The whole macro with its gate-level sequencer at {vdd}, woken by EN, no
-* load (100 pF), clock running: the VIN current averaged over 22-26 us, after
+* load (100 pF), clock running: the VIN current averaged over 28-32 us, after
 * PGOOD (iq_ua). No PGOOD, or VOUT outside 1.4 V +-2%, gives no figure. The
 * kit's flip-flops count right only with time steps of 0.2 ns or less.
 .include spice/tahr_ldo.spice
@@ -25,13 +25,13 @@ Cpgood pgood 0 5f
 
 .control
 save v(vout) v(pgood) v(vin) i(vin)
-tran 0.2n 26u 0 0.2n
+tran 0.2n 32u 0 0.2n
 let pg_high = v(pgood) gt 0.5*v(vin)
 let t_pgood = vecmin(time + 1*(1 - pg_high))
-meas tran supply avg i(vin) from=22u to=26u
-meas tran vout_idle avg v(vout) from=22u to=26u
+meas tran supply avg i(vin) from=28u to=32u
+meas tran vout_idle avg v(vout) from=28u to=32u
 echo "vout_idle_v = $&vout_idle"
-if t_pgood gt 22u
+if t_pgood gt 28u
   echo "iq: PGOOD did not rise before the window; no figure"
 else
   if abs(vout_idle - 1.4) gt 0.028

@@ -1,8 +1,9 @@
 tahr_ldo wake time at 1 mA
 * The whole macro, its sequencer in d_cosim, wakes from EN into 100 pF and
 * {rload} (1.4 kOhm, 1 mA at 1.4 V, unless given) at {vdd}. t_settle_us runs
-* from EN to the last time VOUT is outside 1.4 V +-2%. VOUT outside that band
-* at or after PGOOD, or no PGOOD, gives no figure.
+* from EN to the last time VOUT is outside 1.4 V +-2%; pgood_margin_us from
+* that instant to PGOOD. VOUT outside that band at or after PGOOD gives no
+* t_settle_us, and no PGOOD gives neither.
 .include spice/tahr_ldo.spice
 .include spice/ldo_core.spice
 .include spice/ldo_seq_cosim.spice
@@ -39,12 +40,16 @@ let t_pgood = vecmin(time + 1*(1 - pg_high))
 let outside = abs(v(vout) - 1.4) gt 0.028
 let t_last = vecmax(time*outside)
 meas tran vout_peak max v(vout) from=0 to=40u
+let t_outside_us = (t_last - t_en)*1e6
 echo "vout_peak_v = $&vout_peak"
+echo "t_outside_us = $&t_outside_us"
 if t_pgood gt 40u
   echo "wake: PGOOD never rose; no figure"
 else
   let t_pgood_us = (t_pgood - t_en)*1e6
+  let pgood_margin_us = (t_pgood - t_last)*1e6
   echo "t_pgood_us = $&t_pgood_us"
+  echo "pgood_margin_us = $&pgood_margin_us"
   if t_last ge t_pgood
     echo "wake: VOUT is outside 1.4 V +-2% at or after PGOOD; no figure"
   else

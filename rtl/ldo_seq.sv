@@ -4,7 +4,7 @@
 module ldo_seq #(
     parameter int AMP_CYCLES   = 3,   // bias_en to amp_en
     parameter int PASS_CYCLES  = 2,   // amp_en to pass_en
-    parameter int PGOOD_CYCLES = 14   // pass_en to pgood: the slowest wake seen, 10 mA at tt, settles 11.8 us after pass_en
+    parameter int PGOOD_CYCLES = 19   // pass_en to pgood: the slowest wake, 10 mA at ss_hot and 1.65 V, settles 17.3 us after pass_en
 ) (
     input  logic clk,
     input  logic en,

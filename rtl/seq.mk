@@ -40,4 +40,4 @@ $(SEQ_BUILD)/ldo_seq_gl.spice: $(SEQ_BUILD)/ldo_seq_gl.v flow/seq_netlist.tcl rt
 
 # Test the netlist writer on its own small cases
 test-seq-netlist:
-	tclsh flow/seq_netlist_test.tcl
+	tclsh tests/seq_netlist_test.tcl

@@ -1,5 +1,5 @@
 # Netlist writer test
-# Run from the project root: tclsh flow/seq_netlist_test.tcl
+# Run from the project root: tclsh tests/seq_netlist_test.tcl
 
 set cases tests/cases/seq_netlist
 set work build/seq/test

@@ -64,13 +64,23 @@ so small (about 0.1 uS) that stage mismatch gives offsets of 100 mV and more.
 At ff_hot the no-load wake peaks at 1.92 V before PGOOD. The causes and the
 candidate fixes are in docs/design-failures.md.
 
-## Records outside CI
+## Use
 
-| command | what it records |
-|---|---|
-| `make headroom` | Vds - Vdsat of every device that must stay saturated, ss_cold, 1.65 V, 10 mA (least: Mp, 73 mV) |
-| `make ringdown` | no-load ring-down after a 50 uA pulse at 10 and 100 pF, every corner and both supply ends |
-| `make wake-loaded` | wake into 10 mA at every corner and both supply ends (at tt: 19.5 us at 1.65 V, before PGOOD at 20.5 us) |
+You need ngspice 45 (with its XSPICE d_cosim and the Icarus shim), Icarus
+Verilog, Yosys, tclsh, make, the sky130A kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`.
+
+```
+make          # builds the sequencer views, then runs the function bench at typical
+make test     # builds everything, runs the own tests, then signoff run on each configuration
+```
+
+`make` takes about 10 minutes, and `make test` about 25 minutes on 8 cores.
+
+`.ci/run` installs the Debian packages it needs and calls `make test`. One
+bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.
 
 ## Ports
 
@@ -87,21 +97,13 @@ candidate fixes are in docs/design-failures.md.
 The regulator has no current limit: a load above 10 mA or a short on VOUT is
 outside its specification.
 
-## Use
+## Records outside CI
 
-You need the tools of the chip machine image: ngspice 45, Icarus Verilog,
-Yosys, tclsh, make, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that every failing item is listed in
-`signoff/pending`.
-
-```
-make          # builds the sequencer views, then runs the function bench at typical
-make test     # builds everything, runs the own tests, then signoff run on each configuration
-```
-
-`.ci/run` installs the Debian packages it needs and calls `make test`. One
-bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.
+| command | what it records |
+|---|---|
+| `make headroom` | Vds - Vdsat of every device that must stay saturated, ss_cold, 1.65 V, 10 mA (least: Mp, 73 mV) |
+| `make ringdown` | no-load ring-down after a 50 uA pulse at 10 and 100 pF, every corner and both supply ends |
+| `make wake-loaded` | wake into 10 mA at every corner and both supply ends (slowest: VOUT within 2 % 23.5 us after EN at ss_hot, 1.65 V; CI's pgood_valid row checks that PGOOD, at 25.5 us, comes later) |
 
 ## Files
 

@@ -94,6 +94,14 @@ the divider, N1 moves from its no-load to its 10 mA level at 0.02 to 0.1 V/us
 (small error on FB, small gm1). It is the same light-load speed limit as the
 load steps.
 
+### PGOOD before a loaded output was valid
+With PGOOD 12 cycles after PASS_EN, a wake into 10 mA at tt had VOUT still
+2 to 3 % low when PGOOD rose, and at ss_hot, 1.65 V VOUT entered the 2 % band
+only 23.5 us after EN. The count had been set from an unloaded wake. The
+wake bench now prints PGOOD's margin over VOUT's settling, a row of the
+project's own holds it at 0 or more at 1 and 10 mA, and the count is 19
+cycles (PGOOD 25.5 us after EN, 2.0 us after the slowest case).
+
 ## Regulation loop
 
 ### Feedforward device cancelled by its own return sink

@@ -28,6 +28,6 @@ the four locked corners, or by `signoff sim signoff/ldo.toml BENCH --corner C`.
 | id | case | test or run | state |
 |---|---|---|---|
 | S1 | a fixed 16 uA gm4 damps the active-feedback loop only at light load; pm_afb at 500 uA, 100 pF below 10 deg | diode scaled Mp/200 on VG (its conductance follows gm3) with a resistor pull-up; signoff loop, pm_afb at every load and cap | fixed for the case as stated: pm_afb at 500 uA, 100 pF is 66 deg or more at every corner and supply end (57.7 deg worst at 100 pF); at 10 pF the light-load points stay under 45 deg at ss_cold and ss_hot, 1.95 V (33.1 deg worst), open in signoff/pending |
-| S2 | PGOOD timed from an unloaded wake can rise before a loaded output is valid | signoff wake gives no figure when VOUT is outside 2 % at or after PGOOD; a wake into 10 mA at tt settled at 18.0 us after EN, after PGOOD, so the PGOOD count was raised from 12 to 14 cycles | fixed at tt; the loaded wakes at the other corners are not run yet (signoff/pending) |
+| S2 | PGOOD timed from an unloaded wake can rise before a loaded output is valid | signoff wake prints pgood_margin_us (PGOOD after VOUT's last instant outside 2 %) and gives no t_settle_us when VOUT is outside 2 % at or after PGOOD; the project's own row pgood_valid holds the margin at or above 0 at 1 and 10 mA, both supply ends, every corner | fixed: with 12 cycles VOUT at 10 mA was still 2-3 % low at PGOOD (tt), and at ss_hot, 1.65 V it settles 23.5 us after EN; the PGOOD count is now 19 cycles (PGOOD 25.5 us after EN) |
 | S3 | no bench can see the slew path oscillate after a load step | signoff step runs 10 pF beside 100 pF at both supply ends and gives no figure unless VOUT stays within 5 mV over the last 5 us of each hold (settle_swing_mv) | covered; settle_swing_mv at most 0.11 mV at the four corners and both supply ends |
 | S4 | a dead main loop reports 180 degrees and passes | benches/margin.tcl fails without a main-loop unity crossing, with a loop gain below 1 or positive feedback at the lowest frequency, or with VOUT off 1.4 V at the operating point; 180 only for the active-feedback loop; tests/margin_test.tcl | fixed; it found a false operating point at 3-10 mA during design |
