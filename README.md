@@ -41,7 +41,7 @@ leaves the full table in build/signoff/ldo/spec/table.md.
 | function | output error, 0-10 mA after PGOOD | -2.5 to 2.5 % | 1.37 % | ss_hot | met |
 | iq | quiescent current, no load | <= 60 uA | 59.8 uA | tt, 1.8 V, 27 C | met |
 | shutdown | shutdown current | <= 1 uA | 0.0015 uA | ff_hot, 1.95 V, 27 C | met |
-| shutdown_hot | shutdown current, 105 C (stretch) | <= 5 uA | 0.041 uA | ff_hot, 1.95 V, 105 C | met |
+| shutdown_hot | shutdown current, 105 C (stretch) | <= 5 uA | 0.040 uA | ff_hot, 1.95 V, 105 C | met |
 | pm | main-loop phase margin | >= 45 deg | 64 deg | ff_hot, 0 mA, 100 pF, 1.95 V | met |
 | pm_stretch | main-loop phase margin (stretch) | >= 60 deg | 64 deg | ff_hot, 0 mA, 100 pF, 1.95 V | met |
 | pm_afb | active-feedback loop phase margin | >= 45 deg | 33.1 deg (45.9 at tt) | ss_cold, 0 mA, 10 pF, 1.95 V | open |
@@ -52,6 +52,7 @@ leaves the full table in build/signoff/ldo/spec/table.md.
 | accuracy | output error at 1 mA, mean +- 3 sigma of 30 samples | -2.5 to 2.5 % | -107 % (-94 to +74 at tt) | ff_hot | open |
 | wake | EN to VOUT within 2 %, 1 mA | <= 20 us | 17.6 us | ss_hot, 1.65 V | met |
 | startup | bias start-up | <= 3 us | 1.18 us | ss_cold | met |
+| pgood_valid | PGOOD after VOUT is within 2 %, 1 and 10 mA (the project's own row) | >= 0 us | 1.97 us | ss_hot, 10 mA, 1.65 V | met |
 | model | model's undershoot against the transistors' | -20 to 20 % | no model yet | - | open |
 | seq_* | sequencer bench, reset test, flow | as locked | not built yet | - | open |
 
