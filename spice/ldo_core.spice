@@ -8,7 +8,7 @@ Xbias VIN VSS BIAS_EN IB_EA IB_CS IB_AFB IB_SRE ldo_bias
 Xamp VIN VSS AMP_EN IB_EA IB_CS FBI VREF N1 VG ldo_erramp
 
 * active feedback: Av from SNSI, Cm into N1, gm4 into VOUT
-Xafb VIN VSS AMP_EN IB_AFB SNSI N1 VOUT ldo_afb
+Xafb VIN VSS AMP_EN IB_AFB SNSI VREF N1 VOUT ldo_afb
 
 * slew-rate enhancement on the pass gate
 Xsre VIN VSS AMP_EN IB_SRE VOUT VG ldo_sre

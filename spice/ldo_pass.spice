@@ -26,6 +26,11 @@ XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * 10 mA at ss_cold, 1.65 V, VOUT 1.4 V, where gm*ro = 17 (saturated); 200 fingers of 10 um
 XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=2000 l=0.25 nf=200 ad=290 as=290 pd=2060 ps=2060
 
+* widen Mp's gate-drain capacitance
+* 0.8 pF beside Cgd makes VG -> VOUT a Miller integrator above a few MHz, so the
+* inner loop crosses near a gm2/(Cgd + Cf) at every load; bottom plate on VOUT
+XCF VG VOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 * divider: 14 units of 24.9 kOhm (w 1.41 for the ratio's matching), 9 over 5
 XR1A VOUT R1A VSS sky130_fd_pr__res_high_po w=1.41 l=107
 XR1B R1A R1B VSS sky130_fd_pr__res_high_po w=1.41 l=107
@@ -41,6 +46,10 @@ XR2B R2A R2B VSS sky130_fd_pr__res_high_po w=1.41 l=107
 XR2C R2B R2C VSS sky130_fd_pr__res_high_po w=1.41 l=107
 XR2D R2C R2D VSS sky130_fd_pr__res_high_po w=1.41 l=107
 XR2E R2D VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107
+* cancel the tap's delay
+* the divider's own capacitance lags FB by about 20 ns; 0.15 pF across R1
+* restores it, bottom plate (c1) on VOUT
+XC1 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * output pull-down: ~0.3 mA at 1.4 V, takes 100 pF from 1.4 V to 0.1 V in 0.6 us; held
 * on until the clamp lets go, against gm4's current into VOUT while N1 is low
