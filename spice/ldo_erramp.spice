@@ -14,7 +14,7 @@ XCA PA EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 * bias the input pair
 * a third of the reference, so that gm1 stays near 4 uS and the main loop crosses
 * near 0.6 MHz, below the inner loop at light load and 100 pF
-XTA SA PA VIN VIN sky130_fd_pr__pfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XTA SA PA VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 * W/L 10 in weak inversion at 0.25 uA a side, wells on the common source
@@ -71,7 +71,7 @@ XUF VG PA VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.
 * U falls and XUB pulls VG up with up to 10 uA; it adds no gain at rest.
 XS3 U N1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XUS U NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.6 ps=5.6
-XUB VG U VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUB VG U VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCU U EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimate wires until drawn
