@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build from source, then the function bench at typical
 all: function
 
-build: seq
+build: seq layout
 
 function: build
 	signoff sim signoff/ldo.toml function --corner tt
@@ -17,6 +17,7 @@ test: build
 	tclsh tests/run.tcl $(CONFIGS)
 
 include rtl/seq.mk
+include layout/layout.mk
 
 # records outside CI
 .PHONY: headroom
