@@ -14,7 +14,7 @@ Xafb VIN VSS AMP_EN IB_AFB SNSI VREF N1 VOUT ldo_afb
 Xsre VIN VSS AMP_EN IB_SRE VOUT VG ldo_sre
 
 * pass device and divider
-Xpass VIN VSS PASS_EN VG VOUT FB ldo_pass
+Xpass VIN VSS PASS_EN AMP_EN VG VOUT FB ldo_pass
 
 * sense line from the divider tap to the feedback amplifier, 40 um of met1; Av senses
 * FB rather than VOUT, so its input sits at VREF, where the main loop holds it

@@ -16,11 +16,13 @@
 * Mp at ss_cold, 1.65 V, VOUT 1.4 V: VG 0.42 V for 10 mA, gm*ro 17. Mp off (VG = VIN,
 * 1.95 V across): 2.2 pA at ff, 27 C and 2.9 nA at ff, 105 C. Whole cell asleep at 1.95 V:
 * 0.54 nA at ff, 27 C.
-.subckt ldo_pass VIN VSS EN VG VOUT FB
+.subckt ldo_pass VIN VSS EN AMP_EN VG VOUT FB
 
-* local inverter
+* local inverters
 XMIP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAP AMPB AMP_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAN AMPB AMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pass device: L 0.25 for picoampere leakage at ff, 27 C; W 2000 needs VG 0.42 V for
 * 10 mA at ss_cold, 1.65 V, VOUT 1.4 V, where gm*ro = 17 (saturated); 200 fingers of 10 um
@@ -70,7 +72,7 @@ XMDN PDG CLG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 
 * kick into FB: 15-42 uA at CLG = 0 (ss_cold-ff_hot), 2.5-7 times the 6 uA that holds
 * FB at VREF with VOUT at 0; it fades with the clamp, and leaks picoamperes at CLG = VIN
-XMKA KA ENB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKA KA AMPB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKB FB CLG KA VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * soft-start ramp: the trigger, 1/222 of Mp, conducts only once Mp does, so SSR starts
