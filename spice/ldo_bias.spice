@@ -1,17 +1,4 @@
-* ldo_bias: beta-multiplier bias
-* A constant-gm (beta-multiplier) reference: NMOS diode MN1 and an eight-times device MN2
-* over a res_high_po resistor, closed by a PMOS mirror. A static start-up injects current
-* from VBP into VBN while VBN is low, and four NMOS sinks mirror MN1. EN low turns all off.
-* Ports: VIN VSS EN IB_EA IB_CS IB_AFB IB_SRE
-* Signs: every IB_x sinks current into VSS, ratio 1 to the reference branch (no inversion).
-* Budget: 2 x 1.04 uA reference branches + 13 nA start-up leg at tt (budget 3 uA); the
-* four outputs are counted by their consumers.
-* Output current into a 2/2 PMOS diode: tt 1.04 uA, ss_cold 0.73 uA, ss_hot 1.05 uA,
-* ff_hot 1.52 uA (-31 % to +45 % of tt); sigma 8 % over mismatch at tt; +8 % from 0.3 V
-* to 1.95 V on the drain, 21 MOhm at tt. Start-up to within 10 %: 0.45-1.18 us over
-* those corners.
-* Stacks at ss_cold, 1.65 V: PMOS diode Vsg 1.10 V over MN2 (Vds 0.47 V) and the
-* resistor (0.07 V); MN1's Vgs 0.71 V under MP1 (Vsd 0.94 V).
+* Beta-multiplier bias
 .subckt ldo_bias VIN VSS EN IB_EA IB_CS IB_AFB IB_SRE
 
 * local inverter

@@ -1,4 +1,4 @@
-* ldo_core: the five leaf cells wired
+* Regulator core
 .subckt ldo_core VIN VSS VOUT VREF BIAS_EN AMP_EN PASS_EN FB FBI SNS SNSI
 
 * bias

@@ -1,24 +1,7 @@
-* ldo_pass: pass device, divider, sleep clamps and soft start
-* Mp passes VIN to VOUT under control of VG; R1/R2 = 9/5 units return FB = VOUT/2.8.
-* EN low: a PMOS clamp holds VG at VIN and an NMOS pulls VOUT to VSS. EN high: a kick
-* current into FB lifts the amplifier's N1 while the clamp and the pull-down let go
-* (about 1-2 us). When Mp first conducts, a replica of Mp (1/40) feeds FB, so the loop
-* closes with VOUT near 0 V and Mp's current near 0.25 mA instead of overshooting; the
-* same conduction starts the ramp SSR, which closes the replica's path into FB over a few
-* us and brings VOUT monotonically to 1.4 V.
-* Ports: VIN VSS EN VG VOUT FB
-* Signs: VG -> VOUT inverting (Mp); VOUT -> FB non-inverting, 1/2.8; kick and replica
-* currents -> FB non-inverting, so each lowers VOUT's target while it flows; VG -> replica
-* current inverting (VG down, Mp and replica on), so the replica opposes a fall of VG.
-* Budget: divider 4.0 uA at 1.4 V, tt. Soft start draws only while waking: kick 15-42 uA
-* (ss_cold-ff_hot) until the clamp lets go, replica up to ~9 uA until SSR reaches VIN.
-* At rest both paths into FB leak 14 pA at ff_hot (1 uV on FB); in sleep, leakage only.
-* Mp at ss_cold, 1.65 V, VOUT 1.4 V: VG 0.42 V for 10 mA, gm*ro 17. Mp off (VG = VIN,
-* 1.95 V across): 2.2 pA at ff, 27 C and 2.9 nA at ff, 105 C. Whole cell asleep at 1.95 V:
-* 0.54 nA at ff, 27 C.
+* Pass device, divider and soft start
 .subckt ldo_pass VIN VSS EN AMP_EN VG VOUT FB
 
-* local inverters
+* make the enable complements
 XMIP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMAP AMPB AMP_EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -70,8 +53,10 @@ XMCL VG CLG VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XMDP PDG CLG VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDN PDG CLG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* kick into FB: 15-42 uA at CLG = 0 (ss_cold-ff_hot), 2.5-7 times the 6 uA that holds
-* FB at VREF with VOUT at 0; it fades with the clamp, and leaks picoamperes at CLG = VIN
+* hold FB above VREF from AMP_EN
+* 15-42 uA at CLG = 0 (ss_cold-ff_hot), 2.5-7 times the 6 uA that holds FB at VREF
+* with VOUT at 0, so N1 stands high, and gm4 and Mp stay off, until PASS_EN rises;
+* it then fades with the clamp and leaks picoamperes at CLG = VIN
 XMKA KA AMPB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKB FB CLG KA VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

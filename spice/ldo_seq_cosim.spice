@@ -1,12 +1,4 @@
-* Wake-up sequencer, d_cosim view
-* Runs rtl/ldo_seq.sv in Icarus (build/seq/ldo_seq.vvp, from make seq) between
-* kit buffer cells at transistor level, so the pins load and drive as the
-* gate-level view does. The logic draws no supply current in this view: take
-* sleep and quiescent currents from the gate-level view.
-* Ports: VIN VSS EN CLK BIAS_EN AMP_EN PASS_EN PGOOD
-* Signs: EN high wakes; every output is active high and rises in the order
-* BIAS_EN, AMP_EN, PASS_EN, PGOOD; EN low clears all four at once.
-* Budget: input and output cells only, leakage in sleep (logic: gate-level view).
+* Sequencer, d_cosim view
 .subckt ldo_seq_wrap VIN VSS EN CLK BIAS_EN AMP_EN PASS_EN PGOOD
 
 * input cells

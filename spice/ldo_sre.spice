@@ -1,16 +1,4 @@
-* ldo_sre: slew-rate enhancement on the pass gate
-* An undershoot on VOUT couples through Ca into the gate A of XM24, a PMOS common-source
-* stage loaded by Rb, whose output B turns on XM14 to pull VG down.
-* Ports: VIN VSS EN IB VOUT VG
-* Signs: VOUT -> A non-inverting (Ca, high-pass at 1/(Ra Ca), ~1.2 us); A -> B
-*   inverting; B -> VG inverting (XM14 sinks); so VOUT down pulls VG down, Mp up.
-* Budget at tt: reference 1.05 uA, XM24 0.57 uA.
-* At rest B = 0.57 uA x 150 kOhm = 0.09 V, far under XM14's threshold at every corner:
-*   XM14 is off and adds nothing to the loop.
-* XM14 is kept weak (W/L 1/0.5) and Rb low: with a 10/0.15 device, or with Rb 300-600
-*   kOhm, the loop fell into a 10-50 MHz limit cycle through this path after a 10 mA
-*   step (at 1.95 V, ss_cold, 10 pF for 300 kOhm).
-* EN low: A and the reference gate go to VIN (XM24 off), B to VSS through Rb.
+* Slew-rate enhancement
 .subckt ldo_sre VIN VSS EN IB VOUT VG
 
 * enable complement

@@ -1,7 +1,4 @@
-* tahr_ldo: regulator core with its wake-up sequencer
-* Both loops closed (FB on FBI, VOUT on the sense input). ldo_seq_wrap is
-* defined by spice/ldo_seq_cosim.spice (d_cosim) or by the gate-level netlist
-* build/seq/ldo_seq_gl.spice; a deck includes exactly one of them.
+* Regulator macro
 .subckt tahr_ldo VIN VSS VOUT VREF CLK EN PGOOD
 
 * sequencer
