@@ -167,7 +167,7 @@ step. M14 at 1/0.5 um with Rb = 150 kOhm shows no ringing after 1 us steps at
 the four corners, 10 and 100 pF, 1.65 and 1.95 V, at the cost of a larger
 undershoot.
 
-### Light-load transient (open)
+### Light-load transient of the first cut (closed by the loop repair)
 At light load Mp carries about 34 uA, and the proportional path from VOUT to
 VG has a gain of only 2 to 3: it is bounded by the inner loop's margin at
 10 pF, the integral path is limited by the small gm1, and the SRE must stay
@@ -180,7 +180,7 @@ transient and stay open in signoff/pending. A larger Av (which needs VREF in
 ldo_afb, a change of the architecture) or more current in Mp at no load are
 the candidates.
 
-### Offset of the low-gm1 first stage (open)
+### Offset of the low-gm1 first stage (closed by the loop repair)
 Over 30 mismatch samples at each corner the output error before trim spreads
 to -94 % / +74 % (mean +- 3 sigma) at tt, and several samples rail the
 amplifier (VOUT at VIN), although the nominal error is -0.2 %. gm1 is about
@@ -193,6 +193,80 @@ one that design review R3 names: Av as a differential stage on FB and VREF,
 whose input the main loop balances, with a gain of some 30, so that gm1 can
 be about 10 uS with branch currents near 1 uA. It needs VREF in ldo_afb,
 which its port list does not have yet.
+
+## Loop repair
+
+The first cut's inner loop had k Av beta near 0.07. The repaired loop has a
+differential Av on SNSI against VREF (gain 8.8 to 9.3 at tt), k near 0.3, a
+stage 2 whose transconductance is set by a fixed 1 uA pull-up, and a 0.8 pF
+MIM beside Mp's gate-drain capacitance. The failures met on the way are below.
+Figures are from the schematic, from `signoff sim signoff/ldo.toml BENCH
+--corner C` or from an equivalent ngspice deck of ldo_core at the same corner.
+
+### Divider tap delay
+Before the 0.15 pF MIM across R1 was added, the inner loop at 10 mA, 10 pF and
+tt crossed at 19 MHz with 3 degrees of margin, and its phase fell by 120
+degrees between 10 and 30 MHz. With the MIM the same point has 45 degrees at
+37 MHz, as design review V1 predicted.
+
+### Stage 2 with a pull-up mirrored from its own input
+A push-pull stage 2 whose pull-up was a mirror of (2 uA - I(XS2)) gave
+gm2 near 0.2 mS, and a diode of Mp/100 on VG fed it up to 100 uA at 10 mA.
+The inner loop crossed at 1.5 to 25 MHz with -80 to +50 degrees, and the
+regulator dropped out at 10 mA and 1.65 V (VOUT 1.33 V) because XS2 could not
+sink the diode's current. A linear model of the inner loop (Av with its pole,
+Cm and C(N1), gm2 into Cg, Cgd, gm3 into Co, gm4) showed that the light-load
+damping needs gm2 near 15 to 20 uS at every load, and that a capacitor beside
+Cgd makes VG to VOUT a Miller integrator at high load, so that the crossing
+stays near a gm2/(Cgd + Cf). The kept stage 2 has a fixed 1 uA pull-up, no
+diode, and a 0.8 pF MIM (XCF) from VG to VOUT. The compensation total is
+1.85 pF: Cm 0.1, Cf 0.8, Ca 0.8 and the divider's 0.15 pF.
+
+### Pull-up boost as a comparator
+The boost of the VG pull-up (XS3, XUS, XUB) switches on when N1 cuts XS2 to a
+third. With XUB at W/L 2/0.5 it slammed VG to VIN after the 10 to 0.1 mA
+release, and VOUT fell to 1.05 V (100 pF, tt, 1.65 V) before the slew path
+caught it. A weak XUB (0.42/4, a few uA) keeps the release overshoot at
+130 to 160 mV at tt without that dip.
+
+### Av's output clipped on the undershoot
+With 2.5 of Av's 4 uA a side in the NMOS sinks, X rested at 0.41 V and
+clipped at 0.08 V during the first 100 ns of the 10 mA step. Sinks of 2 uA
+move X to 0.70 V, and the undershoot at tt, 1.65 V fell from 200 to 180 mV.
+
+### Accuracy after gm1 was halved
+With gm1 near 2.7 uS and the folded sinks and mirror at 1 uA in weak
+inversion, 30 mismatch samples at tt gave a sigma of 2.8 % (3 sigma 8.6 %).
+The sinks now carry 0.5 uA as W/L 2/16 in strong inversion, the mirror is W/L
+5/8 and the input pair 16/1, and the same run gives 0.57 % (3 sigma 1.73 %).
+
+### Limit cycle through the slew path again
+With Rb raised to 600 kOhm the undershoot at ss_hot, 1.65 V fell from 242 to
+197 mV, but at ff_hot, 1.95 V, 100 pF VOUT locked into a 1.6 MHz cycle of
++-120 mV after the release, with B pulsing to 0.8 V. Rb = 300 kOhm shows no
+such cycle; the price is the undershoot at the hot corners.
+
+### Unit devices against one wide device
+The drawn slew path has its 4:1 reference as four 1/1 units beside XM24,
+while the schematic had one 4/1 device. At tt the units need 0.99 V of Vsg
+for 1 uA against 1.05 V for the wide device, so the extracted XM24 carried
+half the schematic's current. The schematic now lists the four units.
+
+### Wake overshoot from gm4 before PASS_EN
+With the repaired loop gm4 is W 44 um, and N1 wound down to 0.4 V between
+AMP_EN and PASS_EN, while Mp was still clamped off. gm4 then drove VOUT to
+1.84 V against the 0.3 mA pull-down at ff_hot, 1.95 V, no load, before Mp
+conducted. The kick into FB now starts with AMP_EN, so N1 stays high until
+PASS_EN. The kick fades while the clamp lets go, and N1 winds down once more
+before VG is free, so the no-load wake still peaks at 1.56 V (ss_cold,
+1.65 V). That case is open and listed.
+
+### Undershoot and overshoot attempts
+The step rows were attempted three times. The first cut gave 884 to 979 mV
+of undershoot. The repaired loop with a weak slew path (Rb 150 kOhm) gave
+185 mV at tt and 242 to 253 mV at ss_hot and ff_hot (1.65 V). Rb at 600 kOhm
+brought ss_hot to 197 mV but oscillated at ff_hot, and Rb at 300 kOhm is kept.
+The best figures are in signoff/pending.
 
 ## Sequencer
 
