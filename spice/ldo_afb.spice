@@ -32,10 +32,10 @@ XPR X VREF SC SC sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps
 XRM NR PC VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNR NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XZN NR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNS XS NR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNX X NR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRS XS VSS VSS sky130_fd_pr__res_high_po_0p35 l=400
-XRX X VSS VSS sky130_fd_pr__res_high_po_0p35 l=400
+XNS XS NR VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=4 ad=1.54 as=1.54 pd=11.18 ps=11.18
+XNX X NR VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=4 ad=1.54 as=1.54 pd=11.18 ps=11.18
+XRS XS VSS VSS sky130_fd_pr__res_high_po_0p35 l=600
+XRX X VSS VSS sky130_fd_pr__res_high_po_0p35 l=600
 
 * couple X into N1
 * 98 fF, bottom plate (c1) on X, the driven node
@@ -54,6 +54,7 @@ XRN NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XSK1 VOUT NS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSK2 VOUT NS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSK3 VOUT NS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSK4 VOUT NS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XZR NS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimate wires until drawn

@@ -14,7 +14,7 @@ XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=2000 l=0.25 nf=200 ad=290 as=290 p
 * widen Mp's gate-drain capacitance
 * 0.8 pF beside Cgd makes VG -> VOUT a Miller integrator above a few MHz, so the
 * inner loop crosses near a gm2/(Cgd + Cf) at every load; bottom plate on VOUT
-XCF VG VOUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCF VG VOUT sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 
 * divider: 14 units of 24.9 kOhm (w 1.41 for the ratio's matching), 9 over 5
 XR1A VOUT R1A VSS sky130_fd_pr__res_high_po w=1.41 l=107
