@@ -34,8 +34,8 @@ XNR NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XZN NR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNS XS NR VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=4 ad=1.54 as=1.54 pd=11.18 ps=11.18
 XNX X NR VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=4 ad=1.54 as=1.54 pd=11.18 ps=11.18
-XRS XS VSS VSS sky130_fd_pr__res_high_po_0p35 l=600
-XRX X VSS VSS sky130_fd_pr__res_high_po_0p35 l=600
+XRS XS VSS VSS sky130_fd_pr__res_high_po_0p35 l=450
+XRX X VSS VSS sky130_fd_pr__res_high_po_0p35 l=450
 
 * couple X into N1
 * 98 fF, bottom plate (c1) on X, the driven node

@@ -14,7 +14,7 @@ XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=2000 l=0.25 nf=200 ad=290 as=290 p
 * widen Mp's gate-drain capacitance
 * 0.8 pF beside Cgd makes VG -> VOUT a Miller integrator above a few MHz, so the
 * inner loop crosses near a gm2/(Cgd + Cf) at every load; bottom plate on VOUT
-XCF VG VOUT sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+XCF VG VOUT sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * divider: 14 units of 24.9 kOhm (w 1.41 for the ratio's matching), 9 over 5
 XR1A VOUT R1A VSS sky130_fd_pr__res_high_po w=1.41 l=107
@@ -34,7 +34,7 @@ XR2E R2D VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107
 * cancel the tap's delay
 * the divider's own capacitance lags FB by about 20 ns; 0.15 pF across R1
 * restores it, bottom plate (c1) on VOUT
-XC1 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+XC1 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * output pull-down: ~0.3 mA at 1.4 V, takes 100 pF from 1.4 V to 0.1 V in 0.6 us; held
 * on until the clamp lets go, against gm4's current into VOUT while N1 is low
