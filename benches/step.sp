@@ -1,9 +1,11 @@
 tahr_ldo load step
-* ldo_core at {vdd}, 0.1 -> 10 -> 0.1 mA with 1 us edges, in two copies: into
-* 100 pF, which gives undershoot_mv and overshoot_mv against the settled
-* output before each edge, and into 10 pF. In both, VOUT must settle within
-* +-5 mV over the last 5 us of each 30 us hold, or there is no figure.
+* ldo_core at {vdd}, 0.1 -> 10 -> 0.1 mA with 1 us edges, into 100 pF (undershoot_mv,
+* overshoot_mv) and into 10 pF. Either copy ringing after an edge, or still moving at
+* the end of a hold, gives no figure. plot=1 writes the waveforms into the run folder.
 .include spice/ldo_core.spice
+
+.param plot=0
+.csparam plots={plot}
 
 Vin vin 0 {vdd}
 Vref vref_src 0 0.5
@@ -21,8 +23,11 @@ Cload_small vout_small 0 10p
 Iload_small vout_small 0 pwl(0 0.1m 10u 0.1m 11u 10m 40u 10m 41u 0.1m 70u 0.1m)
 
 .control
-save v(vout_large) v(vout_small)
+save v(vout_large) v(xlarge.vg) v(xlarge.n1) v(xlarge.xafb.x)
+save v(vout_small) v(xsmall.vg) v(xsmall.n1) v(xsmall.xafb.x)
 tran 5n 70u 0 10n
+let index = vector(length(time))
+let figure_ok = 1
 
 * settled levels before each edge, and the extremes after them
 meas tran before_up avg v(vout_large) from=8u to=10u
@@ -54,10 +59,106 @@ foreach copy vout_large vout_small
 end
 echo "settle_swing_mv = $&worst_swing"
 if worst_swing gt 10
-  echo "step: VOUT has not settled within +-5 mV; no figure"
-else
+  echo "step: VOUT has not settled within +-5 mV at the end of a hold"
+  let figure_ok = 0
+end
+
+* count VOUT's turns of more than 20 mV from each edge's start to 2 us after its end
+* A turn counts once VOUT has come back 20 mV from it, so the walk goes on past the
+* window only while a turn inside the window waits for that.
+let ring_worst = 0
+foreach copy large small
+  let wave = v(vout_{$copy})
+  let edge_start = 10u
+  foreach edge up down
+    let window_end = edge_start + 3u
+    let first = floor(mean(time lt edge_start)*length(time) + 0.5)
+    let last = floor(mean(time lt edge_start + 30u)*length(time) + 0.5) - 1
+    let k = first
+    let previous = wave[k]
+    let candidate = previous
+    let candidate_time = time[k]
+    let direction = 0
+    let count = 0
+    while k le last
+      if time[k] gt window_end
+        if direction eq 0
+          break
+        end
+        if candidate_time gt window_end
+          break
+        end
+      end
+      let value = wave[k]
+      if direction eq 0
+        if abs(value - previous) gt 20m
+          let direction = 2*(value gt previous) - 1
+          let candidate = value
+          let candidate_time = time[k]
+        end
+      else
+        if direction*(value - candidate) gt 0
+          let candidate = value
+          let candidate_time = time[k]
+        else
+          if direction*(candidate - value) gt 20m
+            let count = count + 1
+            let previous = candidate
+            let direction = -direction
+            let candidate = value
+            let candidate_time = time[k]
+          end
+        end
+      end
+      let k = k + 1
+    end
+    echo "ring_count_{$copy}_{$edge} = $&count"
+    if count gt ring_worst
+      let ring_worst = count
+    end
+    let edge_start = edge_start + 30u
+  end
+end
+if ring_worst gt 3
+  echo "step: VOUT rings after an edge, more than three turns of 20 mV"
+  let figure_ok = 0
+end
+
+* VG's transition times, 100 pF: 0.4 V from its level at the start of each load edge
+let vg = v(xlarge.vg)
+let edge_start = 10u
+let sense = -1
+foreach move fall rise
+  let first = floor(mean(time lt edge_start)*length(time) + 0.5)
+  let vg_start = vg[first]
+  let reached = (time ge edge_start)*(time lt edge_start + 30u)*(sense*(vg - vg_start) ge 0.4)
+  if vecmax(reached) gt 0
+    let k = vecmin(index + length(time)*(1 - reached))
+    let target = vg_start + sense*0.4
+    let t_cross = time[k-1] + (target - vg[k-1])*(time[k] - time[k-1])/(vg[k] - vg[k-1])
+    let vg_time_ns = (t_cross - edge_start)*1e9
+    echo "vg_{$move}_ns = $&vg_time_ns"
+  else
+    echo "step: VG does not $move 0.4 V within the hold; no vg_{$move}_ns"
+  end
+  let edge_start = edge_start + 30u
+  let sense = -sense
+end
+
+* waveforms for plots, only when asked
+if plots gt 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata 100pF.data v(vout_large) v(xlarge.vg) v(xlarge.n1) v(xlarge.xafb.x)
+  wrdata 10pF.data v(vout_small) v(xsmall.vg) v(xsmall.n1) v(xsmall.xafb.x)
+end
+
+* figures
+if figure_ok gt 0
   echo "undershoot_mv = $&undershoot"
   echo "overshoot_mv = $&overshoot"
+else
+  echo "step: no undershoot or overshoot figure"
 end
 .endc
 .end
