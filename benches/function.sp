@@ -1,12 +1,16 @@
-tahr_ldo function: wake at no load, then a slow load ramp
+tahr_ldo function: wake at no load, then load ramps
 * The whole macro, its sequencer in d_cosim, wakes from EN at no load into
-* 100 pF; after PGOOD the load ramps slowly, 0 -> 10 mA over 2 ms, holds, and
-* back to 0 over 2 ms, so that the figure is the regulation itself (load steps
-* are the step bench's). Prints the worst error of VOUT from 1.4 V from PGOOD
-* on (vout_err_pct); without PGOOD there is no figure.
+* 100 pF; after PGOOD the load ramps 0 -> 10 mA in 50 us, holds for 50 us, and
+* ramps back to 0 in 50 us. Prints the worst error of VOUT from 1.4 V from
+* PGOOD on (vout_err_pct) and the highest VOUT from EN to PGOOD (vout_peak_v);
+* without PGOOD there is no figure. plot=1 writes the waveforms into the run
+* folder.
 .include spice/tahr_ldo.spice
 .include spice/ldo_core.spice
 .include spice/ldo_seq_cosim.spice
+
+.param plot=0
+.csparam plots={plot}
 
 Vin vin 0 {vdd}
 
@@ -20,26 +24,43 @@ Ren en_src en 10k
 
 Xdut vin 0 vout vref clk en pgood tahr_ldo
 
-* load: 100 pF, the ramp, and the power-good input of the next stage
+* load: 100 pF, the ramps, and the power-good input of the next stage
 Cload vout 0 100p
-Iload vout 0 pwl(0 0 30u 0 2030u 10m 2050u 10m 4050u 0)
+Iload vout 0 pwl(0 0 30u 0 80u 10m 130u 10m 180u 0)
 Cpgood pgood 0 5f
 
 .control
-save v(vout) v(pgood) v(vin) v(xdut.xcore.vg)
-tran 20n 4080u 0 50n
+save v(vout) v(pgood) v(en) v(vin)
+save v(xdut.xcore.vg) v(xdut.xcore.n1) v(xdut.xcore.xafb.x)
+tran 20n 230u 0 50n
 
-* power-good
+* enable and power-good instants
+let en_high = v(en) gt 0.5*v(vin)
+let t_en = vecmin(time + 1*(1 - en_high))
 let high = v(pgood) gt 0.5*v(vin)
 let t_pgood = vecmin(time + 1*(1 - high))
-if t_pgood gt 4080u
+
+* waveforms for plots, only when asked
+if plots gt 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata function.data v(vout) v(xdut.xcore.vg) v(xdut.xcore.n1) v(xdut.xcore.xafb.x) v(pgood)
+end
+
+if t_pgood gt 230u
   echo "function: PGOOD never rose; no figure"
 else
   let t_pgood_us = t_pgood*1e6
   echo "t_pgood_us = $&t_pgood_us"
-  meas tran vout_max max v(vout) from=$&t_pgood to=4080u
-  meas tran vout_min min v(vout) from=$&t_pgood to=4080u
-  meas tran vout_peak max v(vout) from=0 to=$&t_pgood
+
+  * peak over the whole wake, EN to PGOOD
+  let waking = (time ge t_en)*(time le t_pgood)
+  let vout_peak = vecmax(v(vout)*waking)
+  echo "vout_peak_v = $&vout_peak"
+
+  * regulation from PGOOD on
+  meas tran vout_max max v(vout) from=$&t_pgood to=230u
+  meas tran vout_min min v(vout) from=$&t_pgood to=230u
   meas tran vout_idle avg v(vout) from=25u to=30u
   meas tran vg_idle avg v(xdut.xcore.vg) from=25u to=30u
   meas tran vin_idle avg v(vin) from=25u to=30u
@@ -50,7 +71,6 @@ else
     let worst = low_err
   end
   let headroom = vin_idle - vg_idle
-  echo "vout_peak_v = $&vout_peak"
   echo "vout_idle_v = $&vout_idle"
   echo "vin_minus_vg_idle_v = $&headroom"
   echo "vout_err_pct = $&worst"

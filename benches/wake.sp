@@ -2,8 +2,9 @@ tahr_ldo wake time at 1 mA
 * The whole macro, its sequencer in d_cosim, wakes from EN into 100 pF and
 * {rload} (1.4 kOhm, 1 mA at 1.4 V, unless given) at {vdd}. t_settle_us runs
 * from EN to the last time VOUT is outside 1.4 V +-2%; pgood_margin_us from
-* that instant to PGOOD. VOUT outside that band at or after PGOOD gives no
-* t_settle_us, and no PGOOD gives neither.
+* that instant to PGOOD; vout_peak_v is the highest VOUT from EN to the end of
+* the run. VOUT outside that band at or after PGOOD gives no t_settle_us, and
+* no PGOOD gives neither. plot=1 writes the waveforms into the run folder.
 .include spice/tahr_ldo.spice
 .include spice/ldo_core.spice
 .include spice/ldo_seq_cosim.spice
@@ -20,6 +21,9 @@ Ren en_src en 10k
 
 Xdut vin 0 vout vref clk en pgood tahr_ldo
 
+.param plot=0
+.csparam plots={plot}
+
 * load
 .param rload=1.4k
 Cload vout 0 100p
@@ -28,6 +32,7 @@ Cpgood pgood 0 5f
 
 .control
 save v(vout) v(pgood) v(en) v(vin)
+save v(xdut.xcore.vg) v(xdut.xcore.n1) v(xdut.xcore.xafb.x)
 tran 20n 40u 0 50n
 
 * enable and power-good instants
@@ -39,10 +44,25 @@ let t_pgood = vecmin(time + 1*(1 - pg_high))
 * last instant outside the 2% band
 let outside = abs(v(vout) - 1.4) gt 0.028
 let t_last = vecmax(time*outside)
-meas tran vout_peak max v(vout) from=0 to=40u
 let t_outside_us = (t_last - t_en)*1e6
-echo "vout_peak_v = $&vout_peak"
 echo "t_outside_us = $&t_outside_us"
+
+* peak over the whole wake
+let after_en = time ge t_en
+let vout_peak = vecmax(v(vout)*after_en)
+if t_en gt 40u
+  echo "wake: EN never rose; no figure"
+else
+  echo "vout_peak_v = $&vout_peak"
+end
+
+* waveforms for plots, only when asked
+if plots gt 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wake.data v(vout) v(xdut.xcore.vg) v(xdut.xcore.n1) v(xdut.xcore.xafb.x) v(pgood)
+end
+
 if t_pgood gt 40u
   echo "wake: PGOOD never rose; no figure"
 else
