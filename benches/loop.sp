@@ -7,6 +7,10 @@ tahr_ldo loop gain by double injection
 * the feedback amplifier's output level X and its signed gain at 1 kHz.
 .include spice/ldo_core.spice
 
+* extra capacitance on N1 for the wire-load record (cn1_extra, none unless given),
+* placed at the bench between ldo_core's N1 and ground
+.param cn1_extra=0
+
 Vin vin 0 {vdd}
 Vref vref_src 0 0.5
 
@@ -17,6 +21,7 @@ Vinj_main fbi_main fb_main dc 0 ac 1
 Iinj_main 0 fbi_main dc 0 ac 0
 Cload_main vout_main 0 {cload}
 Iload_main vout_main 0 {iload}
+Cn1_main xmain.n1 0 {cn1_extra}
 
 * active-feedback loop: inject at SNS (driving side) / SNSI (Av input)
 Rref_afb vref_src vref_afb 10k
@@ -27,6 +32,7 @@ Vinj_afb snsi_afb sns_afb dc 0 ac 1
 Iinj_afb 0 snsi_afb dc 0 ac 0
 Cload_afb vout_afb 0 {cload}
 Iload_afb vout_afb 0 {iload}
+Cn1_afb xafb.n1 0 {cn1_extra}
 
 .control
 save v(vout_main) v(vout_afb) v(fbi_main) v(fb_main) v(snsi_afb) v(sns_afb) v(xafb.xafb.x) i(vinj_main) i(vinj_afb)
