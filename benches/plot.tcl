@@ -21,8 +21,11 @@ proc plot::read_header {path} {
     set names [regexp -all -inline {\S+} [gets $handle]]
     set first [regexp -all -inline {\S+} [gets $handle]]
     close $handle
-    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
-        error "$path: the first line names no time column and no signal"
+    if {[lindex $names 0] ne "time"} {
+        error "$path: the first line names no time column"
+    }
+    if {[llength $names] < 2} {
+        error "$path: the first line names no signal"
     }
     if {[llength $first] != [llength $names]} {
         error "$path: [llength $names] names but [llength $first] numbers on the first row"

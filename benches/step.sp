@@ -129,8 +129,8 @@ let vg = v(xlarge.vg)
 let edge_start = 10u
 let sense = -1
 foreach move fall rise
-  let first = floor(mean(time lt edge_start)*length(time) + 0.5)
-  let vg_start = vg[first]
+  let before = floor(mean(time le edge_start)*length(time) + 0.5) - 1
+  let vg_start = vg[before]
   let reached = (time ge edge_start)*(time lt edge_start + 30u)*(sense*(vg - vg_start) ge 0.4)
   if vecmax(reached) gt 0
     let k = vecmin(index + length(time)*(1 - reached))

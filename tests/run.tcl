@@ -29,6 +29,8 @@ proc run_logged {command} {
 # own suites
 foreach suite {
     {tclsh tests/margin_test.tcl}
+    {tclsh tests/split_supply_test.tcl}
+    {tclsh tests/plot_test.tcl}
     {make --no-print-directory test-seq-netlist}
 } {
     puts "== $suite"
