@@ -40,3 +40,58 @@ ringdown:
 		signoff sim signoff/ldo.toml ringdown --corner $$corner --at vdd=1.65,1.95 || status=1; \
 	done; \
 	exit $$status
+
+# waveform plots of one corner, both supply ends (make plot-step CORNER=ss_cold)
+# Plots are made from whatever the runs wrote, also when a row is missed.
+CORNER ?= tt
+.PHONY: plot-step plot-wake plot-function
+plot-step:
+	signoff sim signoff/ldo.toml step --corner $(CORNER) --at vdd=1.65,1.95 --at plot=1 -j 2 \
+		--out build/signoff/plot-step || echo "plot-step: see the runs above"
+	tclsh benches/plot.tcl build/signoff/plot-step/spec/step build/plots/step 9.5:13.5 39.5:43.5
+
+plot-wake: build
+	signoff sim signoff/ldo.toml wake --corner $(CORNER) --at vdd=1.65,1.95 --at rload=1.4k,140 --at plot=1 -j 2 \
+		--out build/signoff/plot-wake || echo "plot-wake: see the runs above"
+	tclsh benches/plot.tcl build/signoff/plot-wake/spec/wake build/plots/wake
+
+plot-function: build
+	signoff sim signoff/ldo.toml function --corner $(CORNER) --at plot=1 -j 1 \
+		--out build/signoff/plot-function || echo "plot-function: see the runs above"
+	tclsh benches/plot.tcl build/signoff/plot-function/spec/function build/plots/function
+
+# crossings of the specification's ranges beyond the locked corners, one sim at a time
+LOOP_POINTS := --at iload=0,50u,500u,3m,10m --at cload=10p,100p
+CROSSINGS := build/records/crossings
+.PHONY: crossings
+crossings: build
+	status=0; \
+	signoff sim records/crossings.toml step --corner ss_cold_hv,ss_hot_hv -j 2 \
+		--out $(CROSSINGS)/step_hv || status=1; \
+	signoff sim records/crossings.toml step --corner ff_cold,ss_cold_rclow,ss_hot_rclow,ff_hot_rchigh \
+		--at vdd=1.65,1.95 -j 2 --out $(CROSSINGS)/step || status=1; \
+	signoff sim records/crossings.toml loop --corner ss_cold_hv,ss_hot_hv $(LOOP_POINTS) -j 2 \
+		--out $(CROSSINGS)/loop_hv || status=1; \
+	signoff sim records/crossings.toml loop --corner ff_cold,ss_cold_rclow,ss_hot_rclow,ff_hot_rchigh \
+		$(LOOP_POINTS) --at vdd=1.65,1.95 -j 2 --out $(CROSSINGS)/loop || status=1; \
+	signoff sim records/crossings.toml loop --corner ss_hot --at iload=10m --at cload=100p \
+		--at cn1_extra=0,20f -j 2 --out $(CROSSINGS)/loop_n1_ss || status=1; \
+	signoff sim records/crossings.toml loop --corner ff_hot --at iload=0 --at cload=10p \
+		--at cn1_extra=0,20f -j 2 --out $(CROSSINGS)/loop_n1_ff || status=1; \
+	signoff sim records/crossings.toml shutdown --corner fs_hv,sf_hv -j 2 \
+		--out $(CROSSINGS)/shutdown || status=1; \
+	exit $$status
+
+# quiescent current by block, typical, 1.8 V, 27 C
+.PHONY: iq-breakdown
+iq-breakdown:
+	tclsh benches/split_supply.tcl -core spice/ldo_core.spice -subckt ldo_core \
+		-o build/records/ldo_core_split.spice \
+		-split 'VIN ldo_bias ldo_erramp ldo_afb ldo_sre ldo_pass' -split 'VOUT ldo_afb ldo_sre ldo_pass'
+	signoff sim signoff/ldo.toml iq_blocks --corner tt --at vdd=1.8 --at temp=27 -j 1 --out build/records/iq
+
+# Av's pole against the inner loop's crossover, 10 mA, 10 pF, every corner, both supply ends
+.PHONY: pz
+pz:
+	signoff sim signoff/ldo.toml afb_pole --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.65,1.95 \
+		--at iload=10m --at cload=10p -j 2 --out build/records/pz
