@@ -66,19 +66,19 @@ CROSSINGS := build/records/crossings
 .PHONY: crossings
 crossings: build
 	status=0; \
-	signoff sim records/crossings.toml step --corner ss_cold_hv,ss_hot_hv -j 2 \
+	signoff sim records/ldo_records.toml step --corner ss_cold_hv,ss_hot_hv -j 2 \
 		--out $(CROSSINGS)/step_hv || status=1; \
-	signoff sim records/crossings.toml step --corner ff_cold,ss_cold_rclow,ss_hot_rclow,ff_hot_rchigh \
+	signoff sim records/ldo_records.toml step --corner ff_cold,ss_cold_rclow,ss_hot_rclow,ff_hot_rchigh \
 		--at vdd=1.65,1.95 -j 2 --out $(CROSSINGS)/step || status=1; \
-	signoff sim records/crossings.toml loop --corner ss_cold_hv,ss_hot_hv $(LOOP_POINTS) -j 2 \
+	signoff sim records/ldo_records.toml loop --corner ss_cold_hv,ss_hot_hv $(LOOP_POINTS) -j 2 \
 		--out $(CROSSINGS)/loop_hv || status=1; \
-	signoff sim records/crossings.toml loop --corner ff_cold,ss_cold_rclow,ss_hot_rclow,ff_hot_rchigh \
+	signoff sim records/ldo_records.toml loop --corner ff_cold,ss_cold_rclow,ss_hot_rclow,ff_hot_rchigh \
 		$(LOOP_POINTS) --at vdd=1.65,1.95 -j 2 --out $(CROSSINGS)/loop || status=1; \
-	signoff sim records/crossings.toml loop --corner ss_hot --at iload=10m --at cload=100p \
+	signoff sim records/ldo_records.toml loop --corner ss_hot --at iload=10m --at cload=100p \
 		--at cn1_extra=0,20f -j 2 --out $(CROSSINGS)/loop_n1_ss || status=1; \
-	signoff sim records/crossings.toml loop --corner ff_hot --at iload=0 --at cload=10p \
+	signoff sim records/ldo_records.toml loop --corner ff_hot --at iload=0 --at cload=10p \
 		--at cn1_extra=0,20f -j 2 --out $(CROSSINGS)/loop_n1_ff || status=1; \
-	signoff sim records/crossings.toml shutdown --corner fs_hv,sf_hv -j 2 \
+	signoff sim records/ldo_records.toml shutdown --corner fs_hv,sf_hv -j 2 \
 		--out $(CROSSINGS)/shutdown || status=1; \
 	exit $$status
 
@@ -88,10 +88,10 @@ iq-breakdown:
 	tclsh benches/split_supply.tcl -core spice/ldo_core.spice -subckt ldo_core \
 		-o build/records/ldo_core_split.spice \
 		-split 'VIN ldo_bias ldo_erramp ldo_afb ldo_sre ldo_pass' -split 'VOUT ldo_afb ldo_sre ldo_pass'
-	signoff sim signoff/ldo.toml iq_blocks --corner tt --at vdd=1.8 --at temp=27 -j 1 --out build/records/iq
+	signoff sim records/ldo_records.toml iq_blocks --corner tt --at vdd=1.8 --at temp=27 -j 1 --out build/records/iq
 
 # Av's pole against the inner loop's crossover, 10 mA, 10 pF, every corner, both supply ends
 .PHONY: pz
 pz:
-	signoff sim signoff/ldo.toml afb_pole --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.65,1.95 \
+	signoff sim records/ldo_records.toml afb_pole --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.65,1.95 \
 		--at iload=10m --at cload=10p -j 2 --out build/records/pz
