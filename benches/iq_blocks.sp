@@ -58,9 +58,9 @@ echo "vout_idle_v = $&vout_idle"
 if abs(vout_idle - 1.4) gt 0.028
   echo "iq_blocks: VOUT is not regulated in the window; no figure"
 else
-  let iq_core = -core*1e6
-  let iq_bias = -bias*1e6
-  let iq_erramp = -erramp*1e6
+  let iq_core = (0 - core)*1e6
+  let iq_bias = (0 - bias)*1e6
+  let iq_erramp = (0 - erramp)*1e6
   let iq_afb = (afb_out - afb)*1e6
   let iq_sre = (sre_out - sre)*1e6
   let iq_pass = (-pass - pass_out)*1e6
