@@ -65,6 +65,24 @@ so small (about 0.1 uS) that stage mismatch gives offsets of 100 mV and more.
 At ff_hot the no-load wake peaks at 1.92 V before PGOOD. The causes and the
 candidate fixes are in docs/design-failures.md.
 
+The table predates two changes to the benches, which make them stricter. The
+function bench now ramps the load over 50 us each way, and the step bench
+gives no figure when VOUT makes more than three turns of 20 mV within 2 us of
+the end of an edge in either copy. Single `signoff sim` runs at tt of today's
+circuit give the following.
+
+| bench | figure | tt, 1.65 V | tt, 1.8 V | tt, 1.95 V |
+|---|---|---|---|---|
+| function | vout_err_pct | - | 18.3 % (VOUT 1.197 to 1.656 V) | - |
+| function | vout_peak_v, EN to PGOOD | - | 1.412 V | - |
+| step | undershoot_mv, overshoot_mv | no figure (rings) | - | no figure (rings) |
+| step | ring_count_large_up, _down (100 pF) | 7, 1 | - | 7, 1 |
+| step | ring_count_small_up, _down (10 pF) | 459, 1 | - | 479, 1 |
+| step | vg_fall_ns, vg_rise_ns | no figure (VG moves less than 0.4 V) | - | no figure |
+| step | undershoot_10p_mv | 913 mV | - | 883 mV |
+| wake | vout_peak_v, EN to the end, 1 mA | 1.399 V | - | 1.399 V |
+| wake | t_settle_us, 1 mA | 15.4 us | - | 14.2 us |
+
 ## Use
 
 You need ngspice 45 (with its XSPICE d_cosim and the Icarus shim), Icarus
@@ -78,7 +96,7 @@ make          # builds the sequencer views, then runs the function bench at typi
 make test     # builds everything, runs the own tests, then signoff run on each configuration
 ```
 
-`make` takes about 10 minutes, and `make test` about 25 minutes on 8 cores.
+`make` takes about a minute, and `make test` about 25 minutes on 8 cores.
 
 `.ci/run` installs the Debian packages it needs and calls `make test`. One
 bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.
@@ -105,6 +123,80 @@ outside its specification.
 | `make headroom` | Vds - Vdsat of every device that must stay saturated, ss_cold, 1.65 V, 10 mA (least: Mp, 73 mV) |
 | `make ringdown` | no-load ring-down after a 50 uA pulse at 10 and 100 pF, every corner and both supply ends |
 | `make wake-loaded` | wake into 10 mA at every corner and both supply ends (slowest: VOUT within 2 % 23.5 us after EN at ss_hot, 1.65 V; CI's pgood_valid row checks that PGOOD, at 25.5 us, comes later) |
+| `make crossings` | step, loop and shutdown at the crossings of the specification's ranges beyond the locked corners (about 13 minutes) |
+| `make iq-breakdown` | quiescent current of each block at tt, 1.8 V, 27 C, no load (a few seconds) |
+| `make pz` | Av's pole against the inner loop's unity crossing, 10 mA, 10 pF, every corner and both supply ends (a few seconds) |
+
+The records run from records/ldo_records.toml, a configuration of their own
+outside signoff/, so that CI never runs them. It repeats the four locked
+corners and adds the crossings. Each target prints every figure of every run
+and fails when a run fails.
+
+### Crossings
+
+Every crossing was run on today's circuit, with the loop bench over the loads
+and capacitors of the pm row and the step bench at both supply ends where the
+corner leaves the supply free.
+
+| corner | process, supply, temperature, passives | least pm_deg | least gm_db | least pm_afb_deg | step |
+|---|---|---|---|---|---|
+| ss_cold_hv | ss, 1.95 V, -40 C, high | 75.3 | 8.4 (10 pF, 50 uA) | 33.1 (10 pF, 0 mA) | rings (10 pF 568 turns, 100 pF 251) |
+| ss_hot_hv | ss, 1.95 V, 105 C, high | 79.9 | 11.2 | 37.5 (10 pF, 0 mA) | rings |
+| ff_cold | ff, both ends, -40 C, low | 56.4 (100 pF, 0 mA, 1.95 V) | 9.2 (100 pF, 0 mA, 1.95 V) | 65.6 | rings |
+| ss_cold_rclow | ss, both ends, -40 C, low | 59.7 | 9.0 (100 pF, 0 mA, 1.95 V) | 53.9 | rings |
+| ss_hot_rclow | ss, both ends, 105 C, low | 73.7 | 13.8 | 50.9 | rings |
+| ff_hot_rchigh | ff, both ends, 105 C, high | 71.5 | 14.0 | 61.3 | rings |
+
+Every step run rings after the rising edge in both copies, so none gives an
+undershoot figure. The shutdown current at 1.95 V, 27 C is 0.0015 uA at fs
+and 0.0010 uA at sf. With 20 fF more on N1 (the loop bench's cn1_extra), the
+margins hardly move: at ss_hot, 10 mA, 100 pF the main loop keeps 91.5 deg
+and the inner loop has no unity crossing either way; at ff_hot, 0 mA, 10 pF
+pm goes from 85.5 to 85.4 deg and pm_afb from 76.7 to 77.9 deg.
+
+### Quiescent current by block
+
+`make iq-breakdown` writes a copy of ldo_core with a supply pin for each leaf
+cell (benches/split_supply.tcl), and benches/iq_blocks.sp feeds each from its
+own source and senses each cell's VOUT pin. A cell's figure is what it takes
+from VIN and VOUT together, so the pass cell's is its VIN current less what Mp
+delivers, which at rest is the divider's.
+
+| block | figure | tt, 1.8 V, 27 C |
+|---|---|---|
+| ldo_bias | iq_bias_ua | 2.10 uA |
+| ldo_erramp | iq_erramp_ua | 9.20 uA |
+| ldo_afb | iq_afb_ua (of which iq_afb_vout_ua from VOUT) | 42.83 uA (30.05 uA) |
+| ldo_sre | iq_sre_ua | 1.62 uA |
+| ldo_pass | iq_pass_ua | 4.01 uA |
+| sum | iq_sum_ua | 59.76 uA |
+
+### Inner-loop pole
+
+benches/afb_pole.sp breaks the loops as the loop bench does and takes Av's
+-3 dB frequency and the inner loop's unity crossing from an .ac run of 200
+points a decade. ngspice's .pz was tried at tt, 1.65 V, 10 mA, 10 pF with both
+loops closed and returned 484 of 603 poles in the right half plane, although
+the step bench settles at that point, so no .pz figure is used.
+
+| corner | av_pole_hz, 1.65 V | fc_inner_hz, 1.65 V | av_pole_hz, 1.95 V | fc_inner_hz, 1.95 V | av_pole_over_fc, 1.95 V |
+|---|---|---|---|---|---|
+| tt | 5.81 MHz | no crossing | 5.91 MHz | 4.70 MHz | 1.26 |
+| ss_cold | 4.25 MHz | no crossing | 4.30 MHz | 3.45 MHz | 1.25 |
+| ss_hot | 4.31 MHz | no crossing | 4.35 MHz | 5.00 MHz | 0.87 |
+| ff_hot | 8.13 MHz | no crossing | 8.32 MHz | no crossing | - |
+
+### Plots
+
+`make plot-step`, `make plot-wake` and `make plot-function` run their bench
+with plot=1 at one corner (CORNER=tt unless given, both supply ends where the
+rows use them) and write PNGs with gnuplot under build/plots/: VOUT, VG, N1 and
+X in stacked panels for each copy and run, with PGOOD for wake and function,
+and for the step also views from 0.5 us before each edge to 2.5 us after its
+end. You need
+gnuplot-nox. Plots are made from whatever the runs wrote, also when a row is
+missed. plot-step takes about 30 s, plot-wake about 45 s and plot-function
+about a minute.
 
 ## Files
 
@@ -113,7 +205,8 @@ outside its specification.
 | spice/ | leaf cells (ldo_bias, ldo_erramp, ldo_afb, ldo_sre, ldo_pass), ldo_core, tahr_ldo, the d_cosim view of the sequencer |
 | rtl/ | the sequencer (SystemVerilog) and its make rules |
 | flow/ | the sequencer's synthesis and the Tcl writer of its gate-level SPICE netlist |
-| benches/ | ngspice decks, one a bench, and the loop-margin script |
+| benches/ | ngspice decks, one a bench, the loop-margin script, the plot script and the supply splitter |
 | signoff/ | ldo.toml, the locked limits, the pending list |
+| records/ | the configuration of the records outside CI |
 | tests/ | own tests; cases/ holds their inputs |
 | docs/ | review table, design failures |
