@@ -26,16 +26,13 @@ XTH SC PC VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XPS XS SNSI SC SC sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XPR X VREF SC SC sky130_fd_pr__pfet_01v8 w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
-* load both sides alike
-* sinks take 2.5 of the 4 uA a side, so the resistors set Av near 9 while X
-* stays near 0.4 V; a resistor alone would need 1.2 V across it for that gain
-XRM NR PC VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XZN NR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNS XS NR VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=4 ad=1.54 as=1.54 pd=11.18 ps=11.18
-XNX X NR VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=4 ad=1.54 as=1.54 pd=11.18 ps=11.18
-XRS XS VSS VSS sky130_fd_pr__res_high_po_0p35 l=450
-XRX X VSS VSS sky130_fd_pr__res_high_po_0p35 l=450
+* load the pair with a mirror
+* XS is the mirror's diode; Rv from X to XS sets Av = gm Rv, twice a resistor
+* load's gain for the same Rv, and holds X at the diode's Vgs, 0.45-0.7 V over
+* corners, because no DC current flows in Rv at balance
+XLD XS XS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLM X XS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRV X XS VSS sky130_fd_pr__res_high_po_0p35 l=420
 
 * couple X into N1
 * 98 fF, bottom plate (c1) on X, the driven node
