@@ -68,12 +68,14 @@ XZ2 D2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 XUF VG PA VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * stage 2: boost the pull-up
-* XS3 copies XS2 into U against a fixed sink of a third of its rest current, so
-* U sits near VIN and XUB is off. When N1 rises far enough to cut XS2 to a third,
-* U falls and XUB pulls VG up with up to 10 uA; it adds no gain at rest.
+* XS3 copies XS2 into U against a fixed 1 uA, and U's diode takes what XS3 no
+* longer carries, so the boost is 5 x (1 uA - I(XS3)): nothing at rest, and a
+* pull-up that grows smoothly once N1 has cut XS2 to half. A comparator in its
+* place made VG overshoot after a load release and VOUT ring.
 XS3 U N1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUS U NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUB VG U VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUS U NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XUD U U VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XUB VG U VIN VIN sky130_fd_pr__pfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
 XCU U EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimate wires until drawn

@@ -21,6 +21,6 @@ XCA A VOUT sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 
 * common-source stage: 1/4 of the reference's W at the same L
 XM24 B A VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRB B VSS VSS sky130_fd_pr__res_high_po_0p35 l=600
+XRB B VSS VSS sky130_fd_pr__res_high_po_0p35 l=300
 XM14 VG B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ldo_sre
