@@ -58,15 +58,24 @@ XMDN PDG CLG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 * with VOUT at 0, so N1 stands high, and gm4 and Mp stay off, until PASS_EN rises;
 * it then fades with the clamp and leaks picoamperes at CLG = VIN
 XMKA KA AMPB VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKB FB CLG KA VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMKB FB CLH KA VIN sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* release the kick after the clamp
+* CLH charges at half CLG's rate, so VG is free about 1-2 us before FB falls to
+* VREF; the loop then closes from a high N1 through the replica path
+XMHP HA ENB VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHS HB ENB HA VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHT CLH ENB HB VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHN CLH ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCCH CLH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * soft-start ramp: the trigger, 1/222 of Mp, conducts only once Mp does, so SSR starts
 * when the loop has brought VG down; 0.42/20 then limits the charge of 0.8 pF (under
 * load about 2 us to VIN; at no load the trigger's own current sets a slower ramp)
-XMST SA VG VIN VIN sky130_fd_pr__pfet_01v8 w=9 l=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMST SA VG VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMSS SSR ENB SA VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSN SSR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCSS SSR VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCSS SSR VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * replica of Mp, 1/40 (W 50, L 0.25): 0.25 mA through Mp puts the 6 uA on FB, so the
 * loop closes near VOUT = 0 V; ~0.1 pF on VG
