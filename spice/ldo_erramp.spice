@@ -73,10 +73,4 @@ XS3 U N1 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4
 XUS U NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.7 as=0.7 pd=5.6 ps=5.6
 XUB VG U VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCU U EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* estimate wires until drawn
-Cw_da DA VSS 3f
-Cw_db DB VSS 3f
-Cw_d2 D2 VSS 3f
-Cw_u U VSS 3f
 .ends ldo_erramp
