@@ -23,7 +23,7 @@ set nmos_row {
         VSS VSS VSS   DA VSS NB   NB VSS NB   DB VSS NB   VSS VSS VSS
     }
     XFOLD sky130_fd_pr__nfet_01v8 {w 10 l 1 nf 2 doverlap 0} {
-        D1 DA NC   N1 DB NC
+        DA D1 NC   DB N1 NC
     }
 }
 # XRN XMDA XRC XUF XQD, then XLA XLB, then XPA XPB
@@ -45,13 +45,17 @@ set pmos_row {
     XPAIR sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 4 doverlap 0} {
         SA SA SA   DA SA INP   DB SA INN   SA SA SA
     }
-    XCN  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15} {N1 VIN EN}
-    XQA  sky130_fd_pr__pfet_01v8 {w 10 l 1}      {D1 EA VCP}
-    XQB  sky130_fd_pr__pfet_01v8 {w 10 l 1}      {N1 EB VCP}
+    XQA  sky130_fd_pr__pfet_01v8 {w 10 l 1}      {EA D1 VCP}
+    XQB  sky130_fd_pr__pfet_01v8 {w 10 l 1}      {EB N1 VCP}
     XS2  sky130_fd_pr__pfet_01v8 {w 2 l 0.35}    {D2 VIN N1}
     XS3  sky130_fd_pr__pfet_01v8 {w 2 l 0.35}    {U VIN N1}
+    XCN  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15} {N1 VIN EN}
 }
 set bodies {XPAIR SA XQA EA XQB EB}
+
+# These take the gate from the lower contact and send the strips up, so that
+# N1 stays in the middle channel
+set flipped {XS2 XS3}
 set rq {l 150 segments 4}
 
 # NMOS strips on these nets rise to the middle channel where L allows
@@ -59,13 +63,12 @@ set nmos_up {N1 VG DA DB D1 NB NC D2 U}
 
 # Channels, bottom up; each track is net, width
 # Stubs from the NMOS row reach the middle channel's lower tracks and those
-# from the PMOS row its upper ones. N1 is the middle channel's top track and
-# the top channel's bottom one, so that its riser crosses no other track.
+# from the PMOS row its upper ones.
 set channels {
     low {VSS 0.5 IB_EA 0.4 IB_CS 0.4 ENB 0.4 PA 0.4 VCP 0.4 Q1 0.4 NB 0.4 NC 0.4 D2 0.4}
     mid {VSS 0.4 EN 0.4 ENB 0.4 NB 0.4 NC 0.4 D2 0.4 U 0.4 VG 0.5 DA 0.4 DB 0.4
          D1 0.4 PA 0.4 Q1 0.4 VIN 0.5 SA 0.4 EA 0.4 EB 0.4 N1 0.4}
-    top {N1 0.4 INN 0.4 INP 0.4 VCP 0.4 SA 0.4 D1 0.4 VIN 0.4 U 0.4 Q1 0.4 PA 0.4 EN 0.4}
+    top {D2 0.4 VCP 0.4 SA 0.4 INN 0.4 INP 0.4 D1 0.4 VIN 0.4 U 0.4 Q1 0.4 PA 0.4 EN 0.4}
 }
 
 # Risers: net, place (left of the rows or in the gap after a device), channels
@@ -83,7 +86,7 @@ set risers {
     U    XUB   {mid top}
     D1   XMIR  {mid top}
     SA   XPAIR {mid top}
-    N1   XQB   {mid top}
+    D2   XS2   {mid top}
 }
 
 # Ports in the schematic's order, each on a channel's track
@@ -160,7 +163,7 @@ proc ring_box {gencell} {
 # (left right body), the row's right end, and the centre height and half
 # height of its rings.
 proc mos_row {row bottom x ring_net} {
-    global bodies ring_gap well_gap
+    global bodies flipped ring_gap well_gap
     set half 0
     foreach {inst type params nets} $row {
         set params [dict merge {viagb 100} $params]
@@ -196,13 +199,22 @@ proc mos_row {row bottom x ring_net} {
             set fx [expr {$cx + ($finger - ($nf - 1) / 2.0) * $pitch}]
             lassign [lrange $nets [expr {3 * $finger}] [expr {3 * $finger + 2}]] \
                 left right gate
+            set below [expr {$y - $w / 2.0 - $above}]
+            if {$inst in $flipped} {
+                lappend pins [list [expr {$fx - $strip}] $y $left up $l]
+                lappend pins [list [expr {$fx + $strip}] $y $right up $l]
+                lappend pins [list $fx $below $gate down $l]
+                set top [expr {$y + $w / 2.0 + $above}]
+                rect m1 [expr {$fx - 0.18}] [expr {$top - 0.13}] \
+                    [expr {$fx + 0.18}] [expr {$top + 0.13}]
+                continue
+            }
             lappend pins [list [expr {$fx - $strip}] $y $left sd $l]
             lappend pins [list [expr {$fx + $strip}] $y $right sd $l]
             lappend pins [list $fx [expr {$y + $w / 2.0 + $above}] $gate gate $l]
 
             # The lower gate contact is unused; its pad is under the minimum
             # metal1 area at short L, so it gets the size of a via's pad.
-            set below [expr {$y - $w / 2.0 - $above}]
             rect m1 [expr {$fx - 0.18}] [expr {$below - 0.13}] \
                 [expr {$fx + 0.18}] [expr {$below + 0.13}]
         }
@@ -317,7 +329,8 @@ foreach pin $nmos_pins {
 }
 foreach pin $pmos_pins {
     lassign $pin x y net kind l
-    stub [expr {$kind eq "gate" ? "top" : "mid"}] $x $y $net $kind
+    set rise [expr {$kind in {gate up}}]
+    stub [expr {$rise ? "top" : "mid"}] $x $y $net [expr {$kind eq "up" ? "sd" : $kind}]
 }
 
 # Join the wells of neighbours on the same body
