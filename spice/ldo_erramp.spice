@@ -77,10 +77,4 @@ XUS U NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XUD U U VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XUB VG U VIN VIN sky130_fd_pr__pfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
 XCU U EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* estimate wires until drawn
-Cw_da DA VSS 3f
-Cw_db DB VSS 3f
-Cw_d2 D2 VSS 3f
-Cw_u U VSS 3f
 .ends ldo_erramp
