@@ -5,7 +5,7 @@ LAYOUT_BUILD := build/layout
 LAYOUT_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # One line a drawn cell
-LAYOUT_CELLS := ldo_sre
+LAYOUT_CELLS := ldo_sre ldo_afb
 
 .PHONY: layout $(LAYOUT_CELLS:%=layout-%)
 
