@@ -6,19 +6,21 @@ set out build/layout
 # Sizes and nets
 # A row lists instance, generator, parameters and the nets of each finger as
 # left strip, right strip, gate. Fingers with doverlap 0 sit on their own
-# diffusion, so each is one schematic device; D marks a dummy.
+# diffusion, so each is one schematic device.
 set nmos_row {
     XIN  sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15}  {ENB VSS EN}
     XSC  sky130_fd_pr__nfet_01v8 {w 2 l 0.15}    {PC IB EN}
-    XZN  sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15} {NR VSS ENB}
     XZR  sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15} {NS VSS ENB}
     XRN  sky130_fd_pr__nfet_01v8 {w 2 l 2}       {NS VSS NS}
     XSK  sky130_fd_pr__nfet_01v8 {w 12 l 2 nf 3 doverlap 0} {
         VOUT VSS NS   VSS VOUT NS   VOUT VSS NS
     }
-    XNR  sky130_fd_pr__nfet_01v8 {w 2 l 4}       {NR VSS NR}
-    XNL  sky130_fd_pr__nfet_01v8 {w 4 l 4 nf 4 doverlap 0} {
-        VSS VSS VSS   XS VSS NR   VSS X NR   VSS VSS VSS
+    XSK4 sky130_fd_pr__nfet_01v8 {w 6 l 2}       {VSS VOUT NS}
+}
+# XLD then XLM between dummies, drains outward
+set load_row {
+    XLL  sky130_fd_pr__nfet_01v8 {w 2 l 1 nf 4 doverlap 0} {
+        VSS VSS VSS   XS VSS XS   VSS X XS   VSS VSS VSS
     }
 }
 # Mirror outputs in one row, the tail units on both sides of XMDC
@@ -26,7 +28,7 @@ set pmos_row {
     XIP  sky130_fd_pr__pfet_01v8 {w 1 l 0.15}    {ENB VIN EN}
     XCC  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15} {PC VIN EN}
     XMR  sky130_fd_pr__pfet_01v8 {w 4 l 1 nf 13 doverlap 0} {
-        VIN VIN VIN   VIN NR PC   VIN SC PC   VIN SC PC   VIN SC PC
+        VIN VIN VIN   VIN VIN VIN   VIN SC PC   VIN SC PC   VIN SC PC
         VIN SC PC     VIN PC PC   SC VIN PC   SC VIN PC   SC VIN PC
         SC VIN PC     NS VIN PC   VIN VIN VIN
     }
@@ -43,20 +45,21 @@ set pair_row {
 set feed_row {
     XG4  sky130_fd_pr__pfet_01v8 {w 44 l 0.35} {VIN VOUT N1}
 }
-# XRS and XRX as alternate segments of one resistor array
-set resistors {l 400 segments 10}
+# XRV in segments joined in series, XS at its left end and X at its right
+set resistor {l 420 segments 12}
 set cm {w 7 l 7}
 
 # Channels, bottom up; each track is net, width
-# Stubs from below land under XS and X, stubs from above over them, so a net
-# reached from both sides has a track of each (.n, .p) joined at its riser.
+# Stubs from below land under XS, stubs from above over it, so a net reached
+# from both sides has a track of each (.n, .p) joined at its riser. X runs at
+# the top of the middle channel to keep its three stubs from above short.
 set channels {
-    low {VSS 0.5 VOUT 1.0 IB 0.4 PC 0.4 ENB 0.4 NR 0.4 NS 0.4}
-    mid {EN 0.4 VSS.n 0.4 ENB.n 0.4 NR.n 0.4 NS.n 0.4 XS 0.4 X 0.4
-         VSS.p 0.4 ENB.p 0.4 NR.p 0.4 NS.p 0.4 PC 0.4 SC 0.4 VIN 0.5}
+    low {VSS 0.5 VOUT 1.0 IB 0.4 PC 0.4 ENB 0.4 NS 0.4}
+    mid {EN 0.4 VSS.n 0.4 ENB.n 0.4 NS.n 0.4 XS 0.4
+         VSS.p 0.4 ENB.p 0.4 NS.p 0.4 PC 0.4 SC 0.4 VIN 0.5 X 0.4}
     top {EN 0.4 PC 0.4 VIN 0.5 SC 0.4 SNSI 0.4 VREF 0.4 VOUT 1.0}
 }
-set risers {EN ENB PC NR NS VSS VIN SC VOUT}
+set risers {EN ENB PC NS VSS VIN SC VOUT}
 set ports {VIN VSS EN IB SNSI VREF N1 VOUT}
 
 # Pitches and clearances (um)
@@ -178,72 +181,39 @@ proc mos_row {row bottom x gap ring_net} {
     return [list $pins [expr {$x - $gap}] $top]
 }
 
-# Place the resistor pair from its ring's left edge x1 and bottom y1
-# Even columns are XRS and odd ones XRX. Both start at VSS on the left and
-# end at XS and X on the right, every end at the bottom. XRS is joined on
-# metal1 beyond the contacts and XRX on metal2 over them, so that the two
-# chains cross without touching. Returns the pins and the ring's right end
-# and top.
-proc resistor_pair {x1 y1 params} {
+# Place XRV from its ring's left edge x1 and bottom y1
+# Segments are joined alternately at the top and the bottom, so that an even
+# count puts both ends at the bottom. Returns the pins and the ring's right
+# end and top.
+proc resistor {x1 y1 params} {
     dict with params {}
     if {$segments % 2} {
         error "an even number of segments keeps both ends at the bottom"
     }
     set length [expr {double($l) / $segments}]
-    set columns [expr {2 * $segments}]
     set gencell [generate sky130_fd_pr__res_high_po_0p35 \
-        [list l $length nx $columns guard 1 viagl 100]]
+        [list l $length nx $segments guard 1 viagb 100]]
     lassign [ring_box $gencell] rx1 ry1 rx2 ry2
     set x [expr {$x1 - $rx1}]
     set y [expr {$y1 - $ry1}]
-    place XRR $gencell $x $y
+    place XRV $gencell $x $y
 
-    # Segment pitch, contact centre and contact half length follow the kit
-    # generator.
+    # Join the segments; pitch and end contact centre follow the kit generator
     set pitch 0.83
     set end [expr {$length / 2.0 + 0.9975}]
-    set contact 1.0525
-    set outward [expr {$contact + 0.3}]
-    set column_x {}
-    for {set column 0} {$column < $columns} {incr column} {
-        lappend column_x [expr {$x + ($column - ($columns - 1) / 2.0) * $pitch}]
+    set first [expr {$x - ($segments - 1) / 2.0 * $pitch}]
+    for {set column 0} {$column < $segments - 1} {incr column} {
+        set column_x [expr {$first + $column * $pitch}]
+        set side [expr {$column % 2 ? -1 : 1}]
+        hwire m1 [expr {$y + $side * $end}] [expr {$column_x - 0.125}] \
+            [expr {$column_x + $pitch + 0.125}] 0.3
     }
-
-    # Join each chain, first at the top
-    for {set k 0} {$k < $segments - 1} {incr k} {
-        set side [expr {$k % 2 ? -1 : 1}]
-        set contact_y [expr {$y + $side * $end}]
-        foreach chain {0 1} {
-            set xa [lindex $column_x [expr {2 * $k + $chain}]]
-            set xb [lindex $column_x [expr {2 * $k + 2 + $chain}]]
-            if {$chain == 0} {
-                set bar_y [expr {$contact_y + $side * $outward}]
-                foreach xc [list $xa $xb] {
-                    rect m1 [expr {$xc - 0.125}] $contact_y [expr {$xc + 0.125}] \
-                        [expr {$bar_y + $side * 0.115}]
-                }
-                hwire m1 $bar_y [expr {$xa - 0.125}] [expr {$xb + 0.125}] 0.23
-            } else {
-                via 1 $xa $contact_y n
-                via 1 $xb $contact_y n
-                hwire m2 $contact_y $xa $xb 0.3
-            }
-        }
-    }
-
-    # Tie both VSS ends to the ring's left side
-    set bottom_y [expr {$y - $end}]
-    set ring_x [expr {$x + $rx1}]
-    hwire m1 $bottom_y $ring_x [lindex $column_x 0] 0.3
-    set bar_y [expr {$bottom_y - $outward}]
-    set xc [lindex $column_x 1]
-    rect m1 [expr {$xc - 0.125}] $bottom_y [expr {$xc + 0.125}] [expr {$bar_y - 0.115}]
-    hwire m1 $bar_y $ring_x [expr {$xc + 0.125}] 0.23
+    set last [expr {$first + ($segments - 1) * $pitch}]
 
     set pins [list \
-        [list [lindex $column_x end-1] $bottom_y XS sd XRS 0] \
-        [list [lindex $column_x end] $bottom_y X sd XRX 0] \
-        [list $ring_x [expr {($bar_y + $bottom_y) / 2.0}] VSS sd XRR 0]]
+        [list $first [expr {$y - $end}] XS sd XRV 0] \
+        [list $last [expr {$y - $end}] X sd XRV 0] \
+        [list [expr {$x + $rx1}] [expr {$y + $ry1}] VSS ring XRV]]
     return [list $pins [expr {$x + $rx2}] [expr {$y + $ry2}]]
 }
 
@@ -322,14 +292,14 @@ lassign [mos_row $nmos_row [expr {$low_top + $row_clearance}] $block_x $ring_gap
 set mid_top [channel mid [expr {$nmos_top + $clearance}]]
 route $nmos_pins {sd low gate mid ring low up mid} n
 
-# Place the PMOS band: mirror row, resistors, pair, Cm and XG4
+# Place the PMOS band: mirror row, XRV, pair, Cm and XG4
 puts "ldo_afb: PMOS band"
 set band [expr {$mid_top + $row_clearance}]
 lassign [mos_row $pmos_row $band $block_x $ring_gap VIN] pmos_pins right pmos_top
-lassign [resistor_pair [expr {$right + $well_gap}] $band $resistors] \
+lassign [resistor [expr {$right + $well_gap}] $band $resistor] \
     res_pins right res_top
-lassign [mos_row $pair_row $band [expr {$right + $well_gap}] $ring_gap SC] \
-    pair_pins pair_right pair_top
+set pair_left [expr {$right + $well_gap}]
+lassign [mos_row $pair_row $band $pair_left $ring_gap SC] pair_pins pair_right pair_top
 set gencell [generate sky130_fd_pr__cap_mim_m3_1 $cm]
 lassign [ring_box $gencell] fx1 fy1 fx2 fy2
 set cm_bottom [expr {$mid_top + $cap_clearance}]
@@ -346,23 +316,45 @@ route $pmos_pins {sd mid gate top ring mid} p
 route $res_pins {sd mid ring mid} p
 route $pair_pins {sd mid gate top ring mid} p
 route $feed_pins {sd top gate top ring mid} p
-set edge [expr {max($nmos_right, $feed_right) + 1.5}]
 
-# Check that no stub onto XS from above meets one onto X from below
+# Place the mirror load with XLM's drain under Cm's riser
+# Stubs onto X come from below across the whole mid channel, so XLM's drain
+# must stay clear of the pair's strips.
+set x_riser [expr {$cm_x1 + 0.9}]
+lassign [lrange $load_row 2 3] params nets
+set l [dict get $params l]
+set nf [dict get $params nf]
+set finger [expr {[lsearch $nets X] / 3}]
+set offset [expr {($finger - ($nf - 1) / 2.0) * ($l + 0.86) + $l / 2.0 + 0.145}]
+set load_width [expr {[lindex [ring_box [generate {*}[lrange $load_row 1 2]]] 2] * 2}]
+set load_x [expr {$x_riser - $offset - $load_width / 2.0}]
+if {$load_x < $nmos_right + $ring_gap} {
+    error "the mirror load overlaps the NMOS row"
+}
+lassign [mos_row $load_row [expr {$low_top + $row_clearance}] $load_x $ring_gap VSS] \
+    load_pins load_right load_top
+if {$load_top > $nmos_top} {
+    error "the mirror load is taller than the NMOS row"
+}
+route $load_pins {sd low gate mid ring low up mid} n
+set edge [expr {max($nmos_right, $load_right, $feed_right) + 1.5}]
+
+# Check that no stub from above meets one from below in the mid channel
 foreach upper $stubs {
     lassign $upper channel name side x
-    if {$name ne "XS" || $side ne "p"} continue
+    if {$channel ne "mid" || $side ne "p"} continue
+    set upper_y [dict get $track mid $name y]
     foreach lower $stubs {
         lassign $lower channel2 name2 side2 x2
-        if {$name2 eq "X" && $side2 eq "n" && abs($x - $x2) < 0.7} {
-            error "stubs of XS and X cross at x = $x"
+        if {$channel2 ne "mid" || $side2 ne "n" || $name2 eq $name} continue
+        if {[dict get $track mid $name2 y] > $upper_y && abs($x - $x2) < 0.7} {
+            error "stubs of $name and $name2 cross at x = $x"
         }
     }
 }
 
 # Take X from Cm's bottom plate down to its track
 puts "ldo_afb: Cm"
-set x_riser [expr {$cm_x1 + 0.9}]
 set x_track [dict get $track mid X y]
 via 2 $x_riser [expr {$cm_y1 + 0.5}]
 vwire m2 $x_riser $x_track [expr {$cm_y1 + 0.5}] 0.28

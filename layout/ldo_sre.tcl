@@ -25,8 +25,8 @@ set pmos_row {
     }
 }
 set ra {l 1500 segments 40}
-set rb {l 150 segments 4}
-set ca {w 20 l 20}
+set rb {l 300 segments 8}
+set ca {w 13.2 l 13.2}
 
 # Channels, bottom up; each track is net, width
 # In the middle channel the NMOS gates land below the PMOS strips, so that
