@@ -15,41 +15,43 @@ set nmos_row {
     XZB  sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15} {NB VSS ENB}
     XZC  sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15} {NC VSS ENB}
     XZ2  sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15} {D2 VSS ENB}
-    XUS  sky130_fd_pr__nfet_01v8 {w 2.4 l 4}     {U VSS NB}
+    XUS  sky130_fd_pr__nfet_01v8 {w 4 l 16}      {U VSS NB}
     XNC  sky130_fd_pr__nfet_01v8 {w 1 l 8}       {NC VSS NC}
     XM2D sky130_fd_pr__nfet_01v8 {w 2 l 1}       {D2 VSS D2}
-    XM2O sky130_fd_pr__nfet_01v8 {w 1 l 1}       {VG VSS D2}
-    XSINK sky130_fd_pr__nfet_01v8 {w 4 l 4 nf 5 doverlap 0} {
+    XM2O sky130_fd_pr__nfet_01v8 {w 1.5 l 1}     {VG VSS D2}
+    XSINK sky130_fd_pr__nfet_01v8 {w 2 l 16 nf 5 doverlap 0} {
         VSS VSS VSS   DA VSS NB   NB VSS NB   DB VSS NB   VSS VSS VSS
     }
     XFOLD sky130_fd_pr__nfet_01v8 {w 10 l 1 nf 2 doverlap 0} {
         DA D1 NC   DB N1 NC
     }
 }
-# XRN XMDA XRC XUF XQD, then XLA XLB, then XPA XPB
+# XMDA XRC XQD, then XLA XLB, then XPA XPB
 set pmos_row {
     XIP  sky130_fd_pr__pfet_01v8 {w 1 l 0.15}    {ENB VIN EN}
     XCA  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15} {PA VIN EN}
     XCQ  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15} {Q1 VIN EN}
     XCD  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15} {D1 VIN EN}
     XCU  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15} {U VIN EN}
-    XUB  sky130_fd_pr__pfet_01v8 {w 0.42 l 4}    {VG VIN U}
+    XUD  sky130_fd_pr__pfet_01v8 {w 0.42 l 2}    {U VIN U}
+    XUB  sky130_fd_pr__pfet_01v8 {w 2.1 l 2}     {VG VIN U}
     XTA  sky130_fd_pr__pfet_01v8 {w 2 l 1}       {SA VIN PA}
-    XREF sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 7 doverlap 0} {
-        VIN VIN VIN   NB VIN PA   PA VIN PA   NC VIN PA   VG VIN PA
-        Q1 VIN Q1     VIN VIN VIN
+    XRN  sky130_fd_pr__pfet_01v8 {w 4 l 1}       {NB VIN PA}
+    XUF  sky130_fd_pr__pfet_01v8 {w 15 l 1}      {VG VIN PA}
+    XREF sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 5 doverlap 0} {
+        VIN VIN VIN   PA VIN PA   NC VIN PA   Q1 VIN Q1   VIN VIN VIN
     }
-    XMIR sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 4 doverlap 0} {
+    XMIR sky130_fd_pr__pfet_01v8 {w 5 l 8 nf 4 doverlap 0} {
         VIN VIN VIN   EA VIN D1   EB VIN D1   VIN VIN VIN
     }
-    XPAIR sky130_fd_pr__pfet_01v8 {w 10 l 1 nf 4 doverlap 0} {
+    XPAIR sky130_fd_pr__pfet_01v8 {w 16 l 1 nf 4 doverlap 0} {
         SA SA SA   DA SA INP   DB SA INN   SA SA SA
     }
     XQA  sky130_fd_pr__pfet_01v8 {w 10 l 1}      {EA D1 VCP}
     XQB  sky130_fd_pr__pfet_01v8 {w 10 l 1}      {EB N1 VCP}
     XS2  sky130_fd_pr__pfet_01v8 {w 2 l 0.35}    {D2 VIN N1}
     XS3  sky130_fd_pr__pfet_01v8 {w 2 l 0.35}    {U VIN N1}
-    XCN  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15} {N1 VIN EN}
+    XCN  sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15} {VIN N1 EN}
 }
 set bodies {XPAIR SA XQA EA XQB EB}
 
@@ -66,8 +68,8 @@ set nmos_up {N1 VG DA DB D1 NB NC D2 U}
 # from the PMOS row its upper ones.
 set channels {
     low {VSS 0.5 IB_EA 0.4 IB_CS 0.4 ENB 0.4 PA 0.4 VCP 0.4 Q1 0.4 NB 0.4 NC 0.4 D2 0.4}
-    mid {VSS 0.4 EN 0.4 ENB 0.4 NB 0.4 NC 0.4 D2 0.4 U 0.4 VG 0.5 DA 0.4 DB 0.4
-         D1 0.4 PA 0.4 Q1 0.4 VIN 0.5 SA 0.4 EA 0.4 EB 0.4 N1 0.4}
+    mid {VSS 0.4 EN 0.4 ENB 0.4 NB 0.4 NC 0.4 D2 0.4 U 0.4 DA 0.4 DB 0.4 D1 0.4
+         PA 0.4 Q1 0.4 VG 0.5 VIN 0.5 SA 0.4 EA 0.4 EB 0.4 N1 0.4}
     top {D2 0.4 VCP 0.4 SA 0.4 INN 0.4 INP 0.4 D1 0.4 VIN 0.4 U 0.4 Q1 0.4 PA 0.4 EN 0.4}
 }
 
@@ -158,19 +160,33 @@ proc ring_box {gencell} {
     lmap value [cellname list property $gencell FIXED_BBOX] {magic::i2u $value}
 }
 
-# Place a row of MOS devices from x, ring bottoms at or above bottom
+# Place a row of MOS devices from x, or ending at right if given, ring
+# bottoms at or above bottom, each ring against the row's top (side 1) or
+# bottom (side -1)
 # Returns the pins (x y net kind l), the ring centre lines of each device
 # (left right body), the row's right end, and the centre height and half
 # height of its rings.
-proc mos_row {row bottom x ring_net} {
+proc mos_row {row bottom x ring_net side {right ""}} {
     global bodies flipped ring_gap well_gap
     set half 0
+    set width [expr {-$ring_gap}]
+    set last_body ""
     foreach {inst type params nets} $row {
         set params [dict merge {viagb 100} $params]
         dict set cells $inst [generate $type $params]
-        set half [expr {max($half, [lindex [ring_box [dict get $cells $inst]] 3])}]
+        lassign [ring_box [dict get $cells $inst]] rx1 ry1 rx2 ry2
+        set half [expr {max($half, $ry2)}]
+        set body [expr {[dict exists $bodies $inst] ? [dict get $bodies $inst] : $ring_net}]
+        if {$last_body ne "" && $body ne $last_body} {
+            set width [expr {$width - $ring_gap + $well_gap}]
+        }
+        set last_body $body
+        set width [expr {$width + $rx2 - $rx1 + $ring_gap}]
     }
-    set y [expr {$bottom + $half}]
+    set row_y [expr {$bottom + $half}]
+    if {$right ne ""} {
+        set x [expr {$right - $width}]
+    }
 
     set pins {}
     set rings {}
@@ -185,6 +201,7 @@ proc mos_row {row bottom x ring_net} {
         set full [dict merge {nf 1} $params]
         dict with full {}
         lassign [ring_box $gencell] rx1 ry1 rx2 ry2
+        set y [expr {$row_y + $side * ($half - $ry2)}]
         set cx [expr {$x - $rx1}]
         place $inst $gencell $cx $y
         dict set rings $inst [list [expr {$cx + $rx1}] [expr {$cx + $rx2}] $body]
@@ -220,7 +237,7 @@ proc mos_row {row bottom x ring_net} {
         }
         lappend pins [list [expr {$cx + $rx1}] [expr {$y + $ry1}] $body ring 0]
     }
-    return [list $pins $rings [expr {$x - $ring_gap}] $y $half]
+    return [list $pins $rings [expr {$x - $ring_gap}] $row_y $half]
 }
 
 # Generate a poly resistor as segments side by side
@@ -315,10 +332,13 @@ puts "ldo_erramp: transistors"
 set left_risers [llength [lsearch -all -exact [lmap {net where span} $risers {set where}] left]]
 set riser_x0 [expr {$rq_right + 1.0}]
 set block_x [expr {$riser_x0 + $left_risers * $riser_pitch + 0.6}]
-lassign [mos_row $nmos_row [expr {$low_top + $row_clearance}] $block_x VSS] \
+
+# The PMOS row ends where the longer NMOS row does, and both rows hug the
+# middle channel, so that N1's devices stand over each other on short stubs.
+lassign [mos_row $nmos_row [expr {$low_top + $row_clearance}] $block_x VSS 1] \
     nmos_pins nmos_rings nmos_right nmos_y nmos_half
 set mid_top [channel mid [expr {$nmos_y + $nmos_half + $clearance}]]
-lassign [mos_row $pmos_row [expr {$mid_top + $row_clearance}] $block_x VIN] \
+lassign [mos_row $pmos_row [expr {$mid_top + $row_clearance}] $block_x VIN -1 $nmos_right] \
     pmos_pins pmos_rings pmos_right pmos_y pmos_half
 set top_top [channel top [expr {$pmos_y + $pmos_half + $clearance}]]
 
@@ -377,12 +397,15 @@ foreach {net where span} $risers {
     lappend verticals [list $x $y1 $y2 $net]
 }
 
-# Check that no two metal2 verticals of different nets meet
+# Check that no two metal2 verticals meet
+# Verticals of one net must either coincide or keep the spacing too, because
+# their via2 landings would otherwise break the via2 spacing rule.
 foreach a $verticals {
     lassign $a ax ay1 ay2 anet
     foreach b $verticals {
         lassign $b bx by1 by2 bnet
-        if {$anet ne $bnet && abs($ax - $bx) < $stub_spacing
+        set apart [expr {abs($ax - $bx)}]
+        if {($anet ne $bnet || $apart > 0.001) && $apart < $stub_spacing
                 && $ay1 < $by2 + 0.3 && $by1 < $ay2 + 0.3} {
             error "metal2 of $anet at x $ax meets $bnet at x $bx"
         }
