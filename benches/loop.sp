@@ -25,27 +25,27 @@ Cn1_main xmain.n1 0 {cn1_extra}
 
 * active-feedback loop: inject at SNS (driving side) / SNSI (Av input)
 Rref_afb vref_src vref_afb 10k
-Xafb vin 0 vout_afb vref_afb vin vin vin fb_afb fbi_afb sns_afb snsi_afb ldo_core
+Xinner vin 0 vout_afb vref_afb vin vin vin fb_afb fbi_afb sns_afb snsi_afb ldo_core
 Lhold fb_afb fbi_afb 1e9
 Chold fbi_afb 0 1
 Vinj_afb snsi_afb sns_afb dc 0 ac 1
 Iinj_afb 0 snsi_afb dc 0 ac 0
 Cload_afb vout_afb 0 {cload}
 Iload_afb vout_afb 0 {iload}
-Cn1_afb xafb.n1 0 {cn1_extra}
+Cn1_afb xinner.n1 0 {cn1_extra}
 
 .control
-save v(vout_main) v(vout_afb) v(fbi_main) v(fb_main) v(snsi_afb) v(sns_afb) v(xafb.xafb.x) i(vinj_main) i(vinj_afb)
+save v(vout_main) v(vout_afb) v(fbi_main) v(fb_main) v(snsi_afb) v(sns_afb) v(xinner.xafb.x) i(vinj_main) i(vinj_afb)
 
 * operating point
 op
 print v(vout_main) v(vout_afb) > op.txt
-let x_level = v(xafb.xafb.x)
+let x_level = v(xinner.xafb.x)
 echo "x_v = $&x_level"
 
 * voltage injection, then current injection
 ac dec 20 1 10g
-let av_1khz = real(v(xafb.xafb.x)[60]/v(snsi_afb)[60])
+let av_1khz = real(v(xinner.xafb.x)[60]/v(snsi_afb)[60])
 let f_check = real(frequency[60])
 if abs(f_check - 1k) gt 1
   echo "loop: the 1 kHz point is at $&f_check Hz; no gain figure"
