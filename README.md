@@ -27,61 +27,45 @@ power-good.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ldo.toml` on 2026-12-23,
-simulated on the schematic (no cell is drawn yet) at the four locked corners:
-tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V, 105 C) and ff_hot
-(1.95 V, 105 C), and at the supply and load points that each row names. The
-worst case is given with where it occurs. Rows that are open are listed, with
-their reasons, in `signoff/pending`, which `make test` prints; every run also
+Figures below come from `signoff sim signoff/ldo.toml BENCH --corner C` runs
+on 2026-12-23 at the four locked corners: tt (1.8 V, 27 C), ss_cold (1.65 V,
+-40 C), ss_hot (1.65 V, 105 C) and ff_hot (1.95 V, 105 C), at the supply and
+load points each row names. ldo_erramp, ldo_afb and ldo_sre are simulated from
+their extracted layouts, ldo_bias and ldo_pass from their schematics. Rows
+marked (schematic) were run before the layouts were merged. `signoff run`
 leaves the full table in build/signoff/ldo/spec/table.md.
 
-| row | figure | limit | worst | where | state |
+| row | limit | worst | where | source | state |
 |---|---|---|---|---|---|
-| function_typ | output error, 0-10 mA after PGOOD, tt | -1 to 1 % | 0.84 % | tt | met |
-| function | output error, 0-10 mA after PGOOD | -2.5 to 2.5 % | 1.37 % | ss_hot | met |
-| iq | quiescent current, no load | <= 60 uA | 59.8 uA | tt, 1.8 V, 27 C | met |
-| shutdown | shutdown current | <= 1 uA | 0.0015 uA | ff_hot, 1.95 V, 27 C | met |
-| shutdown_hot | shutdown current, 105 C (stretch) | <= 5 uA | 0.040 uA | ff_hot, 1.95 V, 105 C | met |
-| pm | main-loop phase margin | >= 45 deg | 64 deg | ff_hot, 0 mA, 100 pF, 1.95 V | met |
-| pm_stretch | main-loop phase margin (stretch) | >= 60 deg | 64 deg | ff_hot, 0 mA, 100 pF, 1.95 V | met |
-| pm_afb | active-feedback loop phase margin | >= 45 deg | 33.1 deg (45.9 at tt) | ss_cold, 0 mA, 10 pF, 1.95 V | open |
-| gm | main-loop gain margin | >= 10 dB | 8.4 dB (12.8 at tt) | ss_cold, 50 uA, 10 pF, 1.95 V | open |
-| undershoot | undershoot, 0.1 to 10 mA in 1 us, 100 pF | <= 200 mV | 979 mV (884 at tt) | ff_hot, 1.65 V | open |
-| overshoot | overshoot, 10 to 0.1 mA in 1 us, 100 pF | <= 200 mV | 555 mV (548 at tt) | ff_hot, 1.95 V | open |
-| loadreg | VOUT at 10 mA against 0 mA, 1.65 V | -1 to 1 % | -0.93 % | ff_hot | met |
-| accuracy | output error at 1 mA, mean +- 3 sigma of 30 samples | -2.5 to 2.5 % | -107 % (-94 to +74 at tt) | ff_hot | open |
-| wake | EN to VOUT within 2 %, 1 mA | <= 20 us | 17.6 us | ss_hot, 1.65 V | met |
-| startup | bias start-up | <= 3 us | 1.18 us | ss_cold | met |
-| pgood_valid | PGOOD after VOUT is within 2 %, 1 and 10 mA (the project's own row) | >= 0 us | 1.97 us | ss_hot, 10 mA, 1.65 V | met |
-| model | model's undershoot against the transistors' | -20 to 20 % | no model yet | - | open |
-| seq_* | sequencer bench, reset test, flow | as locked | not built yet | - | open |
+| function_typ | -1 to 1 % | -1.53 % | tt, ramp start from no load | schematic | open |
+| function | -2.5 to 2.5 % | -2.24 % | ss_hot | schematic | met |
+| iq | <= 60 uA | 55.5 uA | tt | schematic | met |
+| shutdown | <= 1 uA | 0.0015 uA | ff_hot, 27 C | schematic | met |
+| pm | >= 45 deg | 56.5 deg | ff_hot, 0 mA, 100 pF | extracted | met |
+| pm_afb | >= 45 deg | 45.3 deg | ss_cold, 500 uA, 100 pF, 1.95 V | extracted | met |
+| gm | >= 10 dB | 13.6 dB | ff_hot, 50 uA, 100 pF | extracted | met |
+| undershoot | <= 200 mV | 128 mV | ss_hot, 1.65 V | extracted | met |
+| overshoot | <= 200 mV | 89 mV | ss_cold, 1.65 V | extracted | met |
+| loadreg | -1 to 1 % | -0.002 % | ff_hot | schematic | met |
+| accuracy | +-2.5 %, 3 sigma | 1.74 % | ss_cold | schematic | met |
+| wake | <= 20 us | 13.2 us | ss_hot, no load | schematic | met |
+| startup | <= 3 us | 1.18 us | ss_cold | schematic | met |
+| wake_peak (own) | <= 1.47 V | 1.435 V | ff_hot, 1 mA, 1.95 V | schematic | met |
+| pgood_valid (own) | >= 0 us | 12.3 us | ss_hot, no load | schematic | met |
 
-This first cut regulates across the load range at every corner, but three
-weaknesses stand open. Its response to fast load changes at light load is
-slow: a 10 mA step in 1 us moves VOUT by 250 to 980 mV, and the function
-bench therefore ramps the load over 2 ms, so that it judges regulation and
-leaves the transient to the step rows. The first stage's transconductance is
-so small (about 0.1 uS) that stage mismatch gives offsets of 100 mV and more.
-At ff_hot the no-load wake peaks at 1.92 V before PGOOD. The causes and the
-candidate fixes are in docs/design-failures.md.
+Compensation totals 1.85 pF: Cm 0.1 pF, the Miller capacitor beside Mp's
+gate-drain 1.0 pF, the slew path's Ca 0.35 pF and the divider's MIM 0.3 pF.
 
-The table predates two changes to the benches, which make them stricter. The
-function bench now ramps the load over 50 us each way, and the step bench
-gives no figure when VOUT makes more than three turns of 20 mV within 2 us of
-the end of an edge in either copy. Single `signoff sim` runs at tt of today's
-circuit give the following.
+Quiescent current by block, `make iq-breakdown` at tt, 1.8 V, no load:
 
-| bench | figure | tt, 1.65 V | tt, 1.8 V | tt, 1.95 V |
-|---|---|---|---|---|
-| function | vout_err_pct | - | 18.3 % (VOUT 1.197 to 1.656 V) | - |
-| function | vout_peak_v, EN to PGOOD | - | 1.412 V | - |
-| step | undershoot_mv, overshoot_mv | no figure (rings) | - | no figure (rings) |
-| step | ring_count_large_up, _down (100 pF) | 7, 1 | - | 7, 1 |
-| step | ring_count_small_up, _down (10 pF) | 459, 1 | - | 479, 1 |
-| step | vg_fall_ns, vg_rise_ns | no figure (VG moves less than 0.4 V) | - | no figure |
-| step | undershoot_10p_mv | 913 mV | - | 883 mV |
-| wake | vout_peak_v, EN to the end, 1 mA | 1.399 V | - | 1.399 V |
-| wake | t_settle_us, 1 mA | 15.4 us | - | 14.2 us |
+| block | uA |
+|---|---|
+| bias | 2.1 |
+| error amplifier | 9.1 |
+| active feedback (gm4 24 uA, Av 8 uA) | 38.6 |
+| slew path | 1.3 |
+| divider | 4.0 |
+| total | 55.1 |
 
 ## Use
 
@@ -209,4 +193,5 @@ about a minute.
 | signoff/ | ldo.toml, the locked limits, the pending list |
 | records/ | the configuration of the records outside CI |
 | tests/ | own tests; cases/ holds their inputs |
-| docs/ | review table, design failures |
+| doc/ | review table (design_review.rst), design failures |
+| layout/ | Magic Tcl scripts of the drawn cells |
