@@ -268,6 +268,20 @@ of undershoot. The repaired loop with a weak slew path (Rb 150 kOhm) gave
 brought ss_hot to 197 mV but oscillated at ff_hot, and Rb at 300 kOhm is kept.
 The best figures are in signoff/pending.
 
+### Ramp from no load (open)
+With the load ramped from 0 to 10 mA in 50 us, VOUT dips 26 mV (1.8 %) at tt
+for 0.3 us at the ramp's start, where Mp carries about 8 uA. Three attempts
+were recorded in an ldo_core deck at tt: 25 uA more in Mp gave 17.8 mV; Av
+near 14 with gm1 1.5 times larger gave 20 mV but pm_afb fell to 41 deg at
+10 pF; gm2 1.5 times larger with gm4's current kept gave 22 mV and is kept
+(function bench: -1.53 % at tt). The row stays in signoff/pending.
+
+### Proportional pull-up boost
+The comparator boost and the slew path at 600 kOhm traded overshoot against
+ringing with no setting that met both at every corner. A boost of
+5 x (1 uA - I(XS3)) through a diode on U and a 1:5 mirror gives 64 to 89 mV
+of overshoot and at most three turns of 20 mV after either edge.
+
 ## Sequencer
 
 ### Clock running in sleep drew 90 to 150 nA
