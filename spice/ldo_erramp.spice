@@ -12,7 +12,7 @@ XMDA PA PA VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20
 XCA PA EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bias the input pair
-* a third of the reference, so that gm1 stays near 4 uS and the main loop crosses
+* a fifth of the reference, so that gm1 stays near 3 uS and the main loop crosses
 * near 0.6 MHz, below the inner loop at light load and 100 pF
 XTA SA PA VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -64,7 +64,7 @@ XM2O VG D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 p
 XZ2 D2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * stage 2: hold VG up
-* one reference unit
+* 1.5 reference units
 XUF VG PA VIN VIN sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * stage 2: boost the pull-up

@@ -16,7 +16,7 @@ XCE PE EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 
 * Ra: biases A at the reference's Vsg; Ra Ca ~ 1.2 us, longer than the 1 us load edges
 XRA PE A VSS sky130_fd_pr__res_high_po_0p35 l=1500
-* Ca: MIM, ~0.8 pF (20 um x 20 um), bottom plate (c1) on VOUT
+* Ca: MIM, 0.35 pF (13.2 um x 13.2 um), bottom plate (c1) on VOUT
 XCA A VOUT sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 
 * common-source stage: 1/4 of the reference's W at the same L
