@@ -20,7 +20,7 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - gm4 of the wrong sign turns the inner loop positive
      - high
      - stage 2 non-inverting, Av non-inverting from SNSI, gm4 a PMOS on N1; signs beside the devices
-     - loop bench prints av_1khz (+9.9 to +11.5); fault afb_inputs_swapped drives pm_afb negative and is caught
+     - loop bench prints av_1khz (+9.9 to +11.5); fault afb_inputs_swapped (Av's inputs exchanged in ldo_core) drives pm_afb negative and is caught
    * - R2
      - more current into VOUT at no load than the divider sinks
      - high

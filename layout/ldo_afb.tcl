@@ -414,7 +414,16 @@ dict for {name nets} $track {
             dict set port_y $track_name [dict get $spec y]
         }
         hwire m3 [dict get $spec y] $x1 $x2 [dict get $spec width]
+        dict set track_start $track_name [list $x1 [dict get $spec y]]
     }
+}
+
+# Label the inner nets that benches probe
+# Without a label, an extraction that skips LVS names X by its position.
+foreach net {X XS} {
+    lassign [dict get $track_start $net] x y
+    box values [um $x] [um [expr {$y - 0.1}]] [um [expr {$x + 0.3}]] [um [expr {$y + 0.1}]]
+    label $net e metal3
 }
 
 # Label the ports on metal3 at the right edge

@@ -1,41 +1,11 @@
 # Loop-margin script tests
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches margin.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests margin]
 file delete -force $scratch
 file mkdir $scratch
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-# a value within a tolerance
-proc near {name script expected tolerance} {
-    if {[catch {uplevel 1 $script} value]} {
-        report $name 0 "error: $value"
-    } else {
-        report $name [expr {abs($value - $expected) <= $tolerance}] "got $value, expected $expected +- $tolerance"
-    }
-}
-
-# an error whose message matches a pattern
-proc refuses {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        report $name [string match -nocase $pattern $message] "wrong error: $message"
-    } else {
-        report $name 0 "no error, returned $message"
-    }
-}
 
 # loop models: gain over real poles (Hz), optionally negated
 proc model {gain poles f} {
@@ -96,12 +66,6 @@ proc write_break {path gain poles ratio {sign 1}} {
         set iy [margin::div $ti [margin::add {1.0 0.0} $ti]]
         puts $handle [format "%.10e 1 0 %.10e %.10e %.10e %.10e %.10e %.10e" $f $f [expr {-[lindex $tv 0]}] [expr {-[lindex $tv 1]}] $f [lindex $iy 0] [lindex $iy 1]]
     }
-    close $handle
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
     close $handle
 }
 
@@ -216,5 +180,4 @@ if {[catch {exec sh -c "cd '$run' && ngspice -b two_pole_loop.sp > ngspice.log 2
     near "ngspice loop gain at 1 Hz" {margin::magnitude [lindex $points 0 1]} [expr {1000/1.1}] 1.0
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -1,4 +1,5 @@
 # Waveform plot script tests
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches plot.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -6,35 +7,6 @@ set cases [file join $root tests cases plot]
 set scratch [file join $root build tests plot]
 file delete -force $scratch
 file mkdir $scratch
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc equal {name script expected} {
-    if {[catch {uplevel 1 $script} value]} {
-        report $name 0 "error: $value"
-    } else {
-        report $name [expr {$value eq $expected}] "got '$value', expected '$expected'"
-    }
-}
-
-proc refuses {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        report $name [string match -nocase $pattern $message] "wrong error: $message"
-    } else {
-        report $name 0 "no error, returned $message"
-    }
-}
 
 puts "plot tests: panel labels"
 equal "output of a copy" {plot::label v(vout_large)} VOUT
@@ -83,5 +55,4 @@ if {[auto_execok gnuplot] eq ""} {
     refuses "no run folder" {plot::main [file join $scratch absent] $scratch} "*no run folder*"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

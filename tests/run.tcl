@@ -31,6 +31,7 @@ foreach suite {
     {tclsh tests/margin_test.tcl}
     {tclsh tests/split_supply_test.tcl}
     {tclsh tests/plot_test.tcl}
+    {tclsh tests/seq_checks_test.tcl}
     {make --no-print-directory test-seq-netlist}
 } {
     puts "== $suite"

@@ -1,5 +1,6 @@
 # Netlist writer test
 # Run from the project root: tclsh tests/seq_netlist_test.tcl
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set cases tests/cases/seq_netlist
 set work build/seq/test
@@ -16,13 +17,6 @@ set tests {
     unknown_cell unknown_cell.v fail {}
     open_input   open_input.v   fail {}
     collision    collision.v    fail {}
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 set passed 0

@@ -1,30 +1,11 @@
 # Supply splitter tests
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set cases tests/cases/split_supply
 set work build/tests/split_supply
 file delete -force $work
 file mkdir $work
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # run the script; returns {status message}
 proc split_run {arguments} {
@@ -80,5 +61,4 @@ foreach {name arguments pattern} $tests {
 lassign [split_run [list -core $cases/core.spice -subckt small_core -split {VIN cell_one}]] status message
 report "missing output option" [expr {$status && [string match "*missing option -o*" $message]}] $message
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
