@@ -1,8 +1,8 @@
 tahr_ldo quiescent current
 * The whole macro with its gate-level sequencer at {vdd}, woken by EN, no
 * load (100 pF), clock running: the VIN current averaged over 28-32 us, after
-* PGOOD (iq_ua). No PGOOD, or VOUT outside 1.4 V +-2%, gives no figure. The
-* kit's flip-flops count right only with time steps of 0.2 ns or less.
+* PGOOD (iq_ua). No PGOOD, a PGOOD off its count, or VOUT outside 1.4 V +-2%,
+* gives no figure.
 .include spice/tahr_ldo.spice
 .include spice/ldo_core.spice
 .include build/seq/ldo_seq_gl.spice
@@ -19,20 +19,29 @@ Ren en_src en 10k
 
 Xdut vin 0 vout vref clk en pgood tahr_ldo
 
+* resolve the logic cells' inner nodes
+* Their charge is below the default chgtol, so trapezoidal steps of 1 ns or
+* more skip or double counter edges; gear with a charge tolerance of 0.1 fC
+* counts right at steps of up to 5 ns, in a third of the time of fixed 0.2 ns.
+.option method=gear chgtol=1e-16
+
 * no load
 Cload vout 0 100p
 Cpgood pgood 0 5f
 
 .control
 save v(vout) v(pgood) v(vin) i(vin)
-tran 0.2n 32u 0 0.2n
+tran 1n 32u 0 5n
 let pg_high = v(pgood) gt 0.5*v(vin)
 let t_pgood = vecmin(time + 1*(1 - pg_high))
 meas tran supply avg i(vin) from=28u to=32u
 meas tran vout_idle avg v(vout) from=28u to=32u
 echo "vout_idle_v = $&vout_idle"
-if t_pgood gt 28u
-  echo "iq: PGOOD did not rise before the window; no figure"
+* EN at 1 us: two synchroniser edges and 24 counted ones put PGOOD at 26.5 us
+let t_pgood_us = t_pgood*1e6
+echo "t_pgood_us = $&t_pgood_us"
+if (t_pgood lt 26u) | (t_pgood gt 27u)
+  echo "iq: PGOOD is not at its count before the window; no figure"
 else
   if abs(vout_idle - 1.4) gt 0.028
     echo "iq: VOUT is not regulated in the window; no figure"

@@ -1,8 +1,7 @@
 tahr_ldo shutdown current
 * The whole macro with its gate-level sequencer at {vdd}, EN low: the VIN
-* current averaged over 5-15 us with the clock running (ishdn_ua), and over
-* 20-30 us after the clock has stopped low at 15.2 us, with VOUT in sleep.
-* Steps of 0.5 ns resolve the charge of each clock edge at the input cell.
+* current averaged over 3-9 us with the clock running (ishdn_ua), and over
+* 11-16 us after the clock has stopped low at 9.2 us, with VOUT in sleep.
 .include spice/tahr_ldo.spice
 .include spice/ldo_core.spice
 .include build/seq/ldo_seq_gl.spice
@@ -13,12 +12,17 @@ Vin vin 0 {vdd}
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
 Vclk clk_run 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
-Bclk clk_src 0 v = v(clk_run)*(time < 15.2u ? 1 : 0)
+Bclk clk_src 0 v = v(clk_run)*(time < 9.2u ? 1 : 0)
 Rclk clk_src clk 10k
 Ven en_src 0 0
 Ren en_src en 10k
 
 Xdut vin 0 vout vref clk en pgood tahr_ldo
+
+* resolve the logic cells' inner nodes
+* Their charge is below the default chgtol; gear with 0.1 fC resolves each
+* clock edge's charge at the input cell with steps of up to 5 ns.
+.option method=gear chgtol=1e-16
 
 * load
 Cload vout 0 100p
@@ -26,10 +30,10 @@ Cpgood pgood 0 5f
 
 .control
 save v(vout) v(pgood) i(vin)
-tran 0.5n 30u 0 0.5n
-meas tran running avg i(vin) from=5u to=15u
-meas tran stopped avg i(vin) from=20u to=30u
-meas tran vout_sleep avg v(vout) from=5u to=30u
+tran 1n 16u 0 5n
+meas tran running avg i(vin) from=3u to=9u
+meas tran stopped avg i(vin) from=11u to=16u
+meas tran vout_sleep avg v(vout) from=3u to=16u
 let ishdn = -running*1e6
 let ishdn_stopped = -stopped*1e6
 let clock_share = (stopped - running)*1e9

@@ -304,3 +304,7 @@ D (a numerical hold violation): amp_en, pass_en and pgood came after 2, 1 and
 1 cycles instead of 3, 2 and 12. Tighter tolerances and gear integration did
 not cure it; a 0.2 ns maximum step did. Decks that wake the gate-level view
 (iq) use 0.2 ns; the sleep deck uses 0.5 ns.
+
+## iq and shutdown benches past their time limit in CI
+
+With the drawn cells merged, the iq bench (whole macro, gate-level sequencer, fixed 0.2 ns steps over 32 us) did not finish in 20 minutes on a loaded 8-core run, and shutdown missed it as well once other runs shared the machine. The cause was the kit cells' inner nodes, whose charge lies below ngspice's default chgtol of 10 fC. The step control then ignores them, and with trapezoidal steps of 1 ns or more the counter skips or doubles edges (PGOOD at 23.5 us instead of 26.5 us, or never). Fixed steps of 0.2 ns only hid this. Both decks now set method=gear and chgtol=1e-16 and allow steps of up to 5 ns. iq at tt took 7.6 minutes instead of more than 20 on the same machine and gave 55.48 uA, as before (55.49 uA at fixed 0.5 ns). The iq bench now gives no figure when PGOOD is not at its count (26.5 us).
