@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # build from source, then the function bench at typical
 all: function
 
-build: seq layout
+build: seq layout model
 
 function: build
 	signoff sim signoff/ldo.toml function --corner tt
@@ -18,6 +18,7 @@ test: build
 
 include rtl/seq.mk
 include layout/layout.mk
+include model/model.mk
 
 # records outside CI
 .PHONY: headroom
