@@ -72,9 +72,13 @@ proc fit::interpolate {xs ys x} {
     if {$count < 2 || $count != [llength $ys]} {
         error "interpolation needs two or more pairs"
     }
-    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
-        error "$x lies outside [lindex $xs 0] .. [lindex $xs end]"
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    set slack [expr {1e-9*(abs($first) + abs($last))}]
+    if {$x < $first - $slack || $x > $last + $slack} {
+        error "$x lies outside $first .. $last"
     }
+    set x [expr {min(max(double($x), $first), $last)}]
     for {set k 1} {$k < $count} {incr k} {
         set x1 [lindex $xs $k]
         if {$x <= $x1} {
@@ -84,7 +88,7 @@ proc fit::interpolate {xs ys x} {
             if {$x1 <= $x0} {
                 error "x is not ascending at $x1"
             }
-            return [expr {$y0 + ($y1 - $y0)*($x - $x0)/($x1 - $x0)}]
+            return [expr {$y0 + ($y1 - $y0)*($x - $x0)/double($x1 - $x0)}]
         }
     }
 }
@@ -101,7 +105,7 @@ proc fit::crossing {xs ys level} {
         if {($y0 - $level)*($y1 - $level) <= 0 && $y1 != $y0} {
             set x0 [lindex $xs [expr {$k - 1}]]
             set x1 [lindex $xs $k]
-            return [expr {$x0 + ($level - $y0)*($x1 - $x0)/($y1 - $y0)}]
+            return [expr {$x0 + ($level - $y0)*($x1 - $x0)/double($y1 - $y0)}]
         }
     }
     error "never reaches $level"

@@ -31,6 +31,8 @@ foreach suite {
     {tclsh tests/margin_test.tcl}
     {tclsh tests/split_supply_test.tcl}
     {tclsh tests/plot_test.tcl}
+    {tclsh tests/model_fit_test.tcl}
+    {tclsh tests/model_bench_test.tcl}
     {make --no-print-directory test-seq-netlist}
 } {
     puts "== $suite"
