@@ -247,7 +247,7 @@ if {$status} {
 foreach name $names {
     puts "$name = [format %.6g [set $name]]"
 }
-foreach name {gm3_heavy gm4 i4 c_inp c_snsi} {
+foreach name {gm3_light gm3_heavy gm4 i4 c_inp c_snsi} {
     puts "$name = [format %.6g [set $name]]"
 }
 puts "transistor_undershoot_mv = [format %.4g $transistors]"

@@ -1,0 +1,115 @@
+# tahr_ldo behavioural model
+
+The model is one Verilog-A module, `tahr_ldo` in model/tahr_ldo.va, that follows the
+small-signal description of the active-feedback regulator in "A Novel Frequency Compensation
+Scheme for On-Chip Low-Dropout Voltage Regulators" (sections III-A and III-B), with the
+large-signal limits that a load step reaches. It is continuous in time, so OpenVAF compiles it
+as written. `make model` (part of `make build`) writes build/model/tahr_ldo.osdi, and
+signoff/ldo.toml loads it into every ngspice run through its `[spice] osdi` key. For a deck of
+your own, put `osdi build/model/tahr_ldo.osdi` in your .spiceinit, or `pre_osdi` in the
+deck's control section.
+
+## Ports
+
+| port | meaning |
+|---|---|
+| VIN, VSS | supply and ground |
+| VOUT | regulated output |
+| VREF | reference, 0.5 V |
+| BIAS_EN, AMP_EN, PASS_EN | enables at VIN logic levels, as the sequencer drives them |
+| FB, N1, X, VG | divider tap, first-stage output, Av's output and pass gate, for probing |
+
+Connect FB, N1, X and VG to nets of their own. The model holds every one of them at DC.
+
+## Equations
+
+The divider is R1/R2 (total `rdiv`, tap ratio `beta`) with `cff` across the top resistor and
+`cfb` from FB to ground.
+
+The first stage drives N1 with gm1 (FB - VREF), saturating at its tail current (`i1_up`,
+`i1_down`), into R1 and C1 about N1's rest level `vn1`. The reference is multiplied by the
+soft-start state, so VOUT ramps up after PASS_EN.
+
+The class-AB second stage drives VG. Above `vn1` its pull-up saturates at `i2_up` with slope
+gm2. Below `vn1` its sink grows along the device law (below) from its rest current `i2`, so
+its pull-down current is unbounded in the way the transistor's is. R2 loads VG.
+
+The pass device Mp carries I = is3 ln²(1 + exp((Vsg - vt3)/(2 nut3))), an EKV interpolation
+from weak to strong inversion, scaled by its output resistance `ro` about the fitted
+drain-source voltage, and by a soft knee near zero Vsd. Its gate carries Cg to VIN, which
+moves with Mp's current from `cg_light` to `cg_heavy`, and `cgd` to VOUT (Mp's own Cgd and
+the Miller capacitor).
+
+Av is a transconductance gv = av/rv from FB - VREF into X, saturating where X meets the ends
+of its range (`x_low`, `x_high`), into rv and X's own capacitance. That capacitance is set so
+that, with Cm to a still N1, the pole falls at `av_pole`. Cm couples X into N1.
+
+gm4 sources the device law's current (is4, vt4, nut4, gated by VIN - N1) into VOUT, in phase
+with N1 → VG → VOUT, and a fixed sink `i4_return` takes its DC current back.
+
+The slew path senses VOUT through Ca into Ra, and M14's pull-down on VG grows exponentially
+with the sensed drop: `i_sre` at `drop_sre`, tenfold every `v_sre × ln 10`, up to about
+`i_sre_max`.
+
+BIAS_EN starts a bias state with time constant `t_bias`. AMP_EN then enables both amplifiers,
+Av, gm4 and the slew path, and PASS_EN the pass gate and the soft start (`t_soft`). While
+PASS_EN is low, VG is clamped to VIN through `r_clamp` and VOUT is pulled down through
+`r_pulldown`.
+
+## Parameters and the block simulations that give them
+
+The model bench (`signoff sim signoff/ldo.toml model --corner C`) runs benches/model.tcl. It
+first takes the core's operating points at 0.1 and 10 mA, then simulates each block with its
+neighbours' nodes held at those levels, with the wire loads of spice/ldo_core.spice, and fits
+the parameters (benches/model_fit.tcl). It writes them to tahr_ldo_fit.spice in the run
+folder and prints them. The values below are from that bench at tt (ldo_bias and ldo_pass as
+schematics, ldo_erramp, ldo_afb and ldo_sre as extracted layouts).
+
+| parameter | tt | block simulation |
+|---|---|---|
+| rdiv, beta | 349 kOhm, 0.357 | ldo_pass, VOUT held, Mp off: the divider's current and tap |
+| cff, cfb | 0.24 pF, 0.15 pF | ldo_pass, FB/VOUT at 10 MHz, plus the input capacitance of both amplifiers and the sense line |
+| gm1 | 3.20 uS | ldo_erramp, N1 and VG held: N1's current against INP at 1 kHz |
+| r1, c1 | 1.72 GOhm, 0.123 pF | ldo_erramp and ldo_afb, N1 driven: its admittance (C1 less the part through Cm) |
+| i1_up, i1_down | 0.37 uA, 0.38 uA | ldo_erramp, INP swept 100 mV either way |
+| vn1 | 0.815 V | ldo_core operating point at 0.1 mA |
+| gm2, r2 | 20.2 uS, 4.6 MOhm | ldo_erramp: VG's current against N1 and against VG at 1 kHz |
+| i2_up | 5.6 uA | ldo_erramp, N1 0.4 V above its rest |
+| i2, is2, vt2, nut2 | 1.06 uA, 0.17 uA, 0.89 V, 19 mV | ldo_erramp, N1 0.2 and 0.4 V below its rest, with gm2 |
+| i_light, i_heavy | 0.109 mA, 10.0 mA | ldo_pass gate sweep at the core's VG for 0.1 and 10 mA (Mp's current, divider included) |
+| is3, vt3, nut3 | 8.5 mA, 1.01 V, 58 mV | gm3 at 0.1 mA (1.78 mS) and Vsg at both loads |
+| ro | 285 Ohm | ldo_pass, VOUT swept at the heavy load |
+| cg_light, cg_heavy, cgd | 1.76 pF, 2.78 pF, 1.55 pF | ldo_pass, VG driven at 1 MHz at both loads: its admittance and the current into VOUT |
+| av, av_pole | 10.9, 6.7 MHz | ldo_afb, N1 and VOUT held: X against SNSI |
+| cm | 0.107 pF | ldo_afb: N1's current against X at 1 kHz |
+| rv | 170 kOhm | ldo_afb, N1 driven: X's response at 1 kHz over Cm |
+| vx, x_low, x_high | 0.71 V, 0.07 V, 1.43 V | ldo_afb, SNSI swept 100 mV either way |
+| is4, vt4, nut4 | 30 uA, 0.96 V, 43 mV | ldo_afb: gm4 (0.36 mS at 23 uA) and the current 0.3 V below N1's rest |
+| i4_return | 28 uA | ldo_afb, N1 at VIN: what is left is the return sink |
+| ca, ra | 0.38 pF, 1.27 MOhm | ldo_sre, VOUT driven: Ca, and the corner where VOUT's admittance turns resistive |
+| i_sre, drop_sre, v_sre, i_sre_max | 1 uA, 215 mV, 15 mV, 95 uA | ldo_sre, VOUT falling 0.4 V in 200 ns: M14's current against the sensed drop |
+
+## Agreement with the transistors
+
+The bench ends with the same step, 0.1 to 10 mA in 1 us into 100 pF, on the model and on
+ldo_core, and prints undershoot_err_pct, the model's undershoot against the transistors'.
+The specification allows 20 %.
+
+| corner | transistors (mV) | model (mV) | error (%) |
+|---|---|---|---|
+| tt | 110.3 | 102.5 | -7.1 |
+| ss_cold | 104.7 | 94.6 | -9.6 |
+| ss_hot | 127.4 | 120.4 | -5.5 |
+| ff_hot | 111.4 | 103.9 | -6.7 |
+
+These come from `signoff sim signoff/ldo.toml model --corner C` for each corner, with the
+transistor core simulated from the schematics of ldo_bias and ldo_pass and the extracted
+layouts of the three drawn cells. A corner takes about 30 s.
+
+## Limits
+
+The model follows Mp into its triode region only through the soft knee at low Vsd and its
+fitted output resistance. Where the pass device runs out of drive, as with the planted fault
+that drops a zero from Mp's width, the transistors' undershoot grows far beyond the model's.
+The soft start is a first-order ramp of the reference, not the kick and replica of ldo_pass,
+and the bias start-up is a first-order lag. Noise is not modelled.
