@@ -96,7 +96,7 @@ set status [catch {
 
     # operating points of the transistor core at both loads
     set output [simulate core_op {}]
-    foreach name {vout_light vn1_light vg_light vx_light vfb_light vout_heavy vn1_heavy vg_heavy} {
+    foreach name {vout_light vn1_light vg_light vout_heavy vg_heavy} {
         set $name [echoed $output $name]
     }
     set common [list @VIN@ $vin @CW_N1@ [dict get $wires N1] @CW_VG@ [dict get $wires VG] @CW_FB@ [dict get $wires FB] \
@@ -250,6 +250,8 @@ foreach name $names {
 foreach name {gm3_light gm3_heavy gm4 i4 c_inp c_snsi} {
     puts "$name = [format %.6g [set $name]]"
 }
+puts "core_vout_light_v = [format %.5g $vout_light]"
+puts "core_vout_heavy_v = [format %.5g $vout_heavy]"
 puts "transistor_undershoot_mv = [format %.4g $transistors]"
 puts "model_undershoot_mv = [format %.4g $model]"
 puts "undershoot_err_pct = [format %.4g [expr {100.0*($model - $transistors)/$transistors}]]"

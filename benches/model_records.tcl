@@ -1,6 +1,4 @@
 # Model records: supply rejection, load-step family, line step
-#
-# Usage: tclsh benches/model_records.tcl psr|loadsteps|linestep PARAMETERS
 
 if {[llength $argv] != 2 || [lindex $argv 0] ni {psr loadsteps linestep}} {
     puts "usage: tclsh benches/model_records.tcl psr|loadsteps|linestep PARAMETERS"

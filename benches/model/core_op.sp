@@ -11,7 +11,7 @@ Cload vout 0 100p
 Iload vout 0 dc 0.1m
 
 .control
-save v(vout) v(fb) v(xdut.n1) v(xdut.vg) v(xdut.xafb.x)
+save v(vout) v(xdut.n1) v(xdut.vg)
 
 * light load
 op
@@ -21,18 +21,12 @@ let level = v(xdut.n1)
 echo "vn1_light = $&level"
 let level = v(xdut.vg)
 echo "vg_light = $&level"
-let level = v(xdut.xafb.x)
-echo "vx_light = $&level"
-let level = v(fb)
-echo "vfb_light = $&level"
 
 * heavy load
 alter iload dc = 10m
 op
 let level = v(vout)
 echo "vout_heavy = $&level"
-let level = v(xdut.n1)
-echo "vn1_heavy = $&level"
 let level = v(xdut.vg)
 echo "vg_heavy = $&level"
 .endc

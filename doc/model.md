@@ -77,7 +77,7 @@ schematics, ldo_erramp, ldo_afb and ldo_sre as extracted layouts).
 | i2_up | 5.6 uA | ldo_erramp, N1 0.4 V above its rest |
 | i2, is2, vt2, nut2 | 1.06 uA, 0.17 uA, 0.89 V, 19 mV | ldo_erramp, N1 0.2 and 0.4 V below its rest, with gm2 |
 | i_light, i_heavy | 0.109 mA, 10.0 mA | ldo_pass gate sweep at the core's VG for 0.1 and 10 mA (Mp's current, divider included) |
-| is3, vt3, nut3 | 8.5 mA, 1.01 V, 58 mV | gm3 at 0.1 mA (1.78 mS) and Vsg at both loads |
+| is3, vt3, nut3 | 8.5 mA, 1.01 V, 58 mV | gm3 at 0.1 mA (1.77 mS) and Vsg at both loads |
 | ro | 285 Ohm | ldo_pass, VOUT swept at the heavy load |
 | cg_light, cg_heavy, cgd | 1.76 pF, 2.78 pF, 1.55 pF | ldo_pass, VG driven at 1 MHz at both loads: its admittance and the current into VOUT |
 | av, av_pole | 10.9, 6.7 MHz | ldo_afb, N1 and VOUT held: X against SNSI |
@@ -112,4 +112,7 @@ The model follows Mp into its triode region only through the soft knee at low Vs
 fitted output resistance. Where the pass device runs out of drive, as with the planted fault
 that drops a zero from Mp's width, the transistors' undershoot grows far beyond the model's.
 The soft start is a first-order ramp of the reference, not the kick and replica of ldo_pass,
-and the bias start-up is a first-order lag. Noise is not modelled.
+and the bias start-up is a first-order lag. Their time constants (`t_bias` 1 us, `t_soft`
+3 us), the clamp (`r_clamp` 5 kOhm) and the pull-down (`r_pulldown` 4.7 kOhm) keep their
+defaults, because no block simulation fits them yet, so the model's wake is not yet
+compared with the transistors'. Noise is not modelled.
