@@ -33,11 +33,13 @@ set pass [dict get $counts pass]
 set pgood [dict get $counts pgood]
 
 # Plan the enable and clock
-# EN changes 0.5 us before a rising clock edge (edges at k + 0.5 us), so
-# bias_en follows 1.5 us later. Times are in us until the sources are written.
+# EN changes 0.25 us before a rising clock edge (edges at k + 0.5 us), with
+# the clock low, so bias_en follows on the second edge, 1.25 us later. EN
+# rising with the clock high passes a gated edge at once (the short pulses
+# below do that). Times are in us until the sources are written.
 proc wake_times {t_en} {
     global amp pass pgood
-    set bias [expr {$t_en + 1.5}]
+    set bias [expr {$t_en + 1.25}]
     list $bias [expr {$bias + $amp}] [expr {$bias + $amp + $pass}] \
         [expr {$bias + $amp + $pass + $pgood}]
 }
@@ -47,7 +49,7 @@ set checks {}
 set stops {}
 
 # a full wake, then EN low after PGOOD
-set t 2.0
+set t 2.25
 lassign [wake_times $t] bias_at amp_at pass_at pgood_at
 set t_fall [expr {$pgood_at + 4.0}]
 lappend en_steps $t 1 $t_fall 0
@@ -56,7 +58,7 @@ lappend checks [list band "VOUT within 2 % when PGOOD rises" $t $t_fall]
 lappend checks [list clear "EN low after PGOOD clears every output" $t_fall [expr {$t_fall + 6.0}]]
 
 # EN low in each state before PGOOD
-set t [expr {$t_fall + 6.0}]
+set t [expr {ceil($t_fall) + 5.25}]
 foreach state {bias amp pass} {
     lassign [wake_times $t] bias_at amp_at pass_at pgood_at
     switch $state {
@@ -65,7 +67,7 @@ foreach state {bias amp pass} {
         pass {set t_fall [expr {($pass_at + $pgood_at) / 2.0}]}
     }
     lappend en_steps $t 1 $t_fall 0
-    set t_next [expr {ceil($t_fall) + 5.0}]
+    set t_next [expr {ceil($t_fall) + 5.25}]
     lappend checks [list clear "EN low in the $state state clears every output" $t_fall $t_next]
     set t $t_next
 }
@@ -75,12 +77,12 @@ lassign [wake_times $t] bias_at amp_at pass_at pgood_at
 set t_fall [expr {$pgood_at + 3.0}]
 lappend en_steps $t 1 $t_fall 0
 lappend checks [list wake "wake after aborted wakes" $t $t_fall]
-set t [expr {ceil($t_fall) + 5.0}]
+set t [expr {ceil($t_fall) + 5.25}]
 
 # EN pulses shorter than a clock, without and with a rising edge inside
 set quiet_from $t
-lappend en_steps [expr {$t + 0.6}] 1 [expr {$t + 0.9}] 0
-lappend en_steps [expr {$t + 4.3}] 1 [expr {$t + 4.8}] 0
+lappend en_steps [expr {$t + 0.35}] 1 [expr {$t + 0.65}] 0
+lappend en_steps [expr {$t + 4.05}] 1 [expr {$t + 4.55}] 0
 set t [expr {$t + 10.0}]
 lappend checks [list quiet "short EN pulses wake nothing" $quiet_from $t]
 
@@ -93,7 +95,7 @@ lappend en_steps $t_en 1
 lappend checks [list quiet "a stopped clock holds every output low" $t_en $stop_to]
 lappend checks [list wake "wake once the clock returns" $stop_to [expr {$stop_to + 40.0}]]
 lassign [wake_times $stop_to] bias_at amp_at pass_at pgood_at
-set t_stop [expr {ceil($pgood_at) + 2.0}]
+set t_stop [expr {ceil($pgood_at) + 2.25}]
 set t_fall [expr {$t_stop + 2.0}]
 set t_end [expr {$t_fall + 4.0}]
 lappend stops $t_stop $t_end
@@ -173,7 +175,7 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(clk) v(bias_en) v(amp_en) v(pass_en) v(pgood) v(vout)
 tran 10n [format %.6gu $t_end] 0 20n
-wrdata seq_bench.txt v(en) v(clk) v(bias_en) v(amp_en) v(pass_en) v(pgood) v(vout)
+wrdata [file join $run_dir seq_bench.txt] v(en) v(clk) v(bias_en) v(amp_en) v(pass_en) v(pgood) v(vout)
 .endc
 .end"
 close $handle

@@ -115,4 +115,8 @@ The soft start is a first-order ramp of the reference, not the kick and replica 
 and the bias start-up is a first-order lag. Their time constants (`t_bias` 1 us, `t_soft`
 3 us), the clamp (`r_clamp` 5 kOhm) and the pull-down (`r_pulldown` 4.7 kOhm) keep their
 defaults, because no block simulation fits them yet, so the model's wake is not yet
-compared with the transistors'. Noise is not modelled.
+compared with the transistors'. In the sequencer bench (`signoff sim signoff/ldo.toml
+seq_bench`, model at its default parameters, 1 mA, 100 pF) VOUT rises about 3 us after
+PASS_EN, peaks near 1.72 V and rings before it settles, where the transistors' wake peaks at
+1.43 V at most (wake_peak row). Use the model's wake for the order of events and the settled
+level at PGOOD, not for its peak. Noise is not modelled.
