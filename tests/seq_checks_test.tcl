@@ -163,4 +163,13 @@ refuses "short row" {seq::read_table [file join $scratch short.txt]} "*has 1 val
 write_text [file join $scratch notime.txt] " v(en) v(pgood)\n 0 0\n 1 1\n 2 2\n"
 refuses "no time column" {seq::read_table [file join $scratch notime.txt]} "*time column*"
 
+puts "seq_checks tests: bench runner"
+set saved [array get env SIGNOFF_*]
+foreach name [array names env SIGNOFF_*] {
+    unset env($name)
+}
+set status [catch {exec tclsh [file join $root benches seq_bench.tcl] 2>@1} message]
+report "runner refuses to run outside signoff" [expr {$status && [string match "*SIGNOFF_DIR is not set*" $message]}] $message
+array set env $saved
+
 finish
