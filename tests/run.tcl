@@ -31,6 +31,8 @@ foreach suite {
     {tclsh tests/margin_test.tcl}
     {tclsh tests/split_supply_test.tcl}
     {tclsh tests/plot_test.tcl}
+    {tclsh tests/bode_test.tcl}
+    {tclsh tests/sweep_test.tcl}
     {make --no-print-directory test-seq-netlist}
 } {
     puts "== $suite"
