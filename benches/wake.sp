@@ -33,6 +33,9 @@ Cpgood pgood 0 5f
 .control
 save v(vout) v(pgood) v(en) v(vin)
 save v(xdut.xcore.vg) v(xdut.xcore.n1) v(xdut.xcore.xafb.x)
+if plots gt 0
+  save v(xdut.bias_en) v(xdut.amp_en) v(xdut.pass_en)
+end
 tran 20n 40u 0 50n
 
 * enable and power-good instants
@@ -61,6 +64,7 @@ if plots gt 0
   set wr_singlescale
   set wr_vecnames
   wrdata wake.data v(vout) v(xdut.xcore.vg) v(xdut.xcore.n1) v(xdut.xcore.xafb.x) v(pgood)
+  wrdata sequence.data v(en) v(xdut.bias_en) v(xdut.amp_en) v(xdut.pass_en) v(pgood) v(vout)
 end
 
 if t_pgood gt 40u
