@@ -96,3 +96,55 @@ iq-breakdown:
 pz:
 	signoff sim records/ldo_records.toml afb_pole --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.65,1.95 \
 		--at iload=10m --at cload=10p -j 2 --out build/records/pz
+
+# datasheet curves, each from one named run, into doc/plots (committed)
+SHEET_RUNS := build/sheet
+SHEET_PLOTS := doc/plots
+SHEET_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+NEED_GNUPLOT = @command -v gnuplot >/dev/null || { echo "$@: gnuplot is missing (apt-get install gnuplot-nox)"; exit 1; }
+.PHONY: datasheet-plots sheet-step sheet-loop sheet-wake sheet-iq sheet-layout
+
+datasheet-plots: sheet-step sheet-loop sheet-wake sheet-iq sheet-layout
+
+# load step at the undershoot's worst corner, ss_hot and 1.65 V
+sheet-step: build
+	$(NEED_GNUPLOT)
+	signoff sim signoff/ldo.toml step --corner ss_hot --at vdd=1.65 --at plot=1 -j 1 --out $(SHEET_RUNS)/step
+	for load in 100pF 10pF; do \
+		tclsh benches/plot.tcl -figure $(SHEET_RUNS)/step/spec/step $$load.data $(SHEET_PLOTS)/step_$$load.png \
+			VOUT/VG,N1,X 9.5:13.5 39.5:43.5 || exit 1; \
+	done
+
+# main-loop gain and phase, no load and 10 mA, 10 and 100 pF, typical
+sheet-loop: build
+	$(NEED_GNUPLOT)
+	signoff sim signoff/ldo.toml loop --corner tt --at vdd=1.8 --at iload=0,10m --at cload=10p,100p -j 2 \
+		--out $(SHEET_RUNS)/loop
+	tclsh benches/bode.tcl $(SHEET_RUNS)/loop/spec/loop
+	tclsh benches/plot.tcl -bode $(SHEET_RUNS)/loop/spec/loop bode.txt $(SHEET_PLOTS)/loop_gain.png
+
+# wake into 1 mA at the slowest corner, ss_hot and 1.65 V
+sheet-wake: build
+	$(NEED_GNUPLOT)
+	signoff sim signoff/ldo.toml wake --corner ss_hot --at vdd=1.65 --at rload=1.4k --at plot=1 -j 1 \
+		--out $(SHEET_RUNS)/wake
+	tclsh benches/plot.tcl -figure $(SHEET_RUNS)/wake/spec/wake sequence.data $(SHEET_PLOTS)/wake.png \
+		EN,PGOOD/BIAS_EN,AMP_EN,PASS_EN/VOUT
+
+# quiescent current against temperature, typical, 1.8 V (records configuration:
+# each run takes over 20 minutes)
+sheet-iq: build
+	$(NEED_GNUPLOT)
+	signoff sim records/ldo_records.toml iq --corner tt --at vdd=1.8 --at temp=-40,27,105 -j 2 --out $(SHEET_RUNS)/iq
+	tclsh benches/sweep.tcl $(SHEET_RUNS)/iq/spec/values.csv iq temp $(SHEET_RUNS)/iq/iq_temp.txt
+	tclsh benches/plot.tcl -points $(SHEET_RUNS)/iq/iq_temp.txt $(SHEET_PLOTS)/iq_temp.png \
+		"iq: tt, 1.8 V, no load" "temperature (C)" "quiescent current (uA)"
+
+# the drawn core cells
+sheet-layout: layout
+	@command -v klayout >/dev/null || { echo "$@: klayout is missing"; exit 1; }
+	@mkdir -p $(SHEET_PLOTS)
+	for cell in $(LAYOUT_CELLS); do \
+		klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd lyp=$(SHEET_LYP) \
+			-rd png=$(SHEET_PLOTS)/layout_$$cell.png || exit 1; \
+	done
