@@ -27,31 +27,12 @@ power-good.
 
 ## Results
 
-Figures below come from `signoff sim signoff/ldo.toml BENCH --corner C` runs
-on 2026-12-23 at the four locked corners: tt (1.8 V, 27 C), ss_cold (1.65 V,
--40 C), ss_hot (1.65 V, 105 C) and ff_hot (1.95 V, 105 C), at the supply and
-load points each row names. ldo_erramp, ldo_afb and ldo_sre are simulated from
-their extracted layouts, ldo_bias and ldo_pass from their schematics. Rows
-marked (schematic) were run before the layouts were merged. `signoff run`
-leaves the full table in build/signoff/ldo/spec/table.md.
-
-| row | limit | worst | where | source | state |
-|---|---|---|---|---|---|
-| function_typ | -1 to 1 % | -1.53 % | tt, ramp start from no load | schematic | open |
-| function | -2.5 to 2.5 % | -2.24 % | ss_hot | schematic | met |
-| iq | <= 60 uA | 55.5 uA | tt | schematic | met |
-| shutdown | <= 1 uA | 0.0015 uA | ff_hot, 27 C | schematic | met |
-| pm | >= 45 deg | 56.5 deg | ff_hot, 0 mA, 100 pF | extracted | met |
-| pm_afb | >= 45 deg | 45.3 deg | ss_cold, 500 uA, 100 pF, 1.95 V | extracted | met |
-| gm | >= 10 dB | 13.6 dB | ff_hot, 50 uA, 100 pF | extracted | met |
-| undershoot | <= 200 mV | 128 mV | ss_hot, 1.65 V | extracted | met |
-| overshoot | <= 200 mV | 89 mV | ss_cold, 1.65 V | extracted | met |
-| loadreg | -1 to 1 % | -0.002 % | ff_hot | schematic | met |
-| accuracy | +-2.5 %, 3 sigma | 1.74 % | ss_cold | schematic | met |
-| wake | <= 20 us | 13.2 us | ss_hot, no load | schematic | met |
-| startup | <= 3 us | 1.18 us | ss_cold | schematic | met |
-| wake_peak (own) | <= 1.47 V | 1.435 V | ff_hot, 1 mA, 1.95 V | schematic | met |
-| pgood_valid (own) | >= 0 us | 12.3 us | ss_hot, no load | schematic | met |
+The [datasheet](doc/datasheet.md) holds the electrical table: every row of the
+specification with its limit, worst figure, corner, run and source, from
+individual `signoff sim signoff/ldo.toml BENCH --corner C` runs on 2026-12-23
+at the four locked corners. It also has the ports, the operating conditions,
+the wake sequence, the curves and the application notes. `signoff run` leaves
+the full table in build/signoff/ldo/spec/table.md.
 
 Compensation totals 1.85 pF: Cm 0.1 pF, the Miller capacitor beside Mp's
 gate-drain 1.0 pF, the slew path's Ca 0.35 pF and the divider's MIM 0.3 pF.
@@ -109,6 +90,7 @@ outside its specification.
 | `make wake-loaded` | wake into 10 mA at every corner and both supply ends (slowest: VOUT within 2 % 23.5 us after EN at ss_hot, 1.65 V; CI's pgood_valid row checks that PGOOD, at 25.5 us, comes later) |
 | `make crossings` | step, loop and shutdown at the crossings of the specification's ranges beyond the locked corners (about 13 minutes) |
 | `make iq-breakdown` | quiescent current of each block at tt, 1.8 V, 27 C, no load (a few seconds) |
+| `make datasheet-plots` | the datasheet's curves and layout pictures in doc/plots (`make sheet-step`, `sheet-loop`, `sheet-wake`, `sheet-iq`, `sheet-layout` one at a time), needs gnuplot-nox and KLayout (about an hour, mostly sheet-iq) |
 | `make pz` | Av's pole against the inner loop's unity crossing, 10 mA, 10 pF, every corner and both supply ends (a few seconds) |
 
 The records run from records/ldo_records.toml, a configuration of their own
@@ -189,9 +171,9 @@ about a minute.
 | spice/ | leaf cells (ldo_bias, ldo_erramp, ldo_afb, ldo_sre, ldo_pass), ldo_core, tahr_ldo, the d_cosim view of the sequencer |
 | rtl/ | the sequencer (SystemVerilog) and its make rules |
 | flow/ | the sequencer's synthesis and the Tcl writer of its gate-level SPICE netlist |
-| benches/ | ngspice decks, one a bench, the loop-margin script, the plot script and the supply splitter |
+| benches/ | ngspice decks, one a bench, the loop-margin and loop-gain scripts, the plot and sweep scripts and the supply splitter |
 | signoff/ | ldo.toml, the locked limits, the pending list |
 | records/ | the configuration of the records outside CI |
 | tests/ | own tests; cases/ holds their inputs |
-| doc/ | review table (design_review.rst), design failures |
-| layout/ | Magic Tcl scripts of the drawn cells |
+| doc/ | datasheet and its plots (plots/, made by `make datasheet-plots`), review table (design_review.rst), design failures |
+| layout/ | Magic Tcl scripts of the drawn cells, the KLayout picture script |

@@ -1,0 +1,242 @@
+# tahr_ldo datasheet
+
+tahr_ldo is a capacitor-less low-dropout regulator, delivered as a hard macro
+on SKY130 (sky130A). It supplies 1.4 V at up to 10 mA to a power-gated domain
+from a 1.65 to 1.95 V input, over -40 to 105 C, into 10 to 100 pF of load
+capacitance. No external capacitor is needed. The loop is compensated by
+active feedback: a small gain stage drives a Miller capacitor of 0.1 pF into
+the first stage's output, and a feedforward PMOS from that node into VOUT
+places a zero on the pass gate's pole (after "A Novel Frequency Compensation
+Scheme for On-Chip Low-Dropout Voltage Regulators", sections III-A and
+III-B). A capacitively coupled pull-down speeds up the pass gate on load
+steps. The on-chip compensation totals 1.85 pF.
+
+In sleep the macro draws under 1 uA and holds VOUT at 0 V. When you raise EN,
+a clocked sequencer enables the bias, the amplifiers and the pass device in
+order, and asserts PGOOD once VOUT has settled.
+
+## Block diagram
+
+```
+                  ldo_erramp                         ldo_pass
+ VREF -> INN +----------------------------+ VG +--------------------+
+             | folded cascode -N1-> CS    |--->| Mp (VIN -> VOUT)   |--+--> VOUT
+   FB -> INP +-------------^--------------+ ^  | R1/R2 -> FB, clamp |  |
+                           | N1             |  +--------------------+  |
+      ldo_afb:  Cm <- X <- Av <- VOUT       |                          |
+                gm4 (gate N1) -> VOUT ------+--------------------------|
+      ldo_sre:  M14 pulls VG <- CS <- Ca <- VOUT ----------------------+
+      ldo_bias: beta multiplier, start-up, power-down -> 1 uA sinks
+      ldo_seq:  EN, CLK -> bias_en, amp_en, pass_en, PGOOD
+```
+
+| block | function |
+|---|---|
+| ldo_erramp | PMOS-input folded-cascode error amplifier with a class-AB common-source second stage driving the pass gate (VG) |
+| ldo_afb | active-feedback stage Av from the divider tap to X, Miller capacitor Cm from X to N1, feedforward PMOS gm4 from N1 into VOUT |
+| ldo_sre | slew-rate enhancement: Ca from VOUT into a common-source stage that pulls VG down through M14 |
+| ldo_pass | PMOS pass device Mp, the 1.4 V divider to FB, the VG clamp and VOUT pull-down used in sleep, the soft start |
+| ldo_bias | beta-multiplier bias with start-up and power-down switches |
+| ldo_seq | wake-up sequencer, synthesised from SystemVerilog into the kit's standard cells |
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| VIN | supply | 1.65-1.95 V | input supply, also of the sequencer |
+| VSS | supply | 0 V | ground |
+| VOUT | output | 1.4 V | regulated output, 0-10 mA into 10-100 pF, pulled to 0 V in sleep |
+| VREF | input | 0.5 V | reference, loaded by MOS gates only |
+| CLK | input | VIN logic | sequencer clock, 1 MHz, may run in sleep |
+| EN | input | VIN logic | wake request, low for sleep, asynchronous |
+| PGOOD | output | VIN logic | asserted once the wake sequence is done, deasserted at once when EN falls |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| input supply VIN | 1.65 | 1.8 | 1.95 | V |
+| temperature | -40 | 27 | 105 | C |
+| load current | 0 | | 10 | mA |
+| load capacitance on VOUT | 10 | | 100 | pF |
+| VREF | | 0.5 | | V |
+| CLK frequency | | 1 | | MHz |
+
+Every figure below was simulated with VREF, CLK and EN driven through
+10 kOhm with 10 ns edges. The wake timing counts CLK periods, so it scales
+with the clock.
+
+## Electrical characteristics
+
+The limits are the specification's, and rows marked (own) are the project's
+additions. Each worst figure comes from an individual run of
+`signoff sim signoff/ldo.toml BENCH --corner C` at the four locked corners:
+tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V, 105 C) and
+ff_hot (1.95 V, 105 C), at the supply and load points of each row. The run
+column names the bench. These figures are not yet from one full `signoff run`,
+and this table will be replaced by the one that such a run leaves in
+build/signoff/ldo/spec/table.md.
+
+The source column says what was simulated. Extracted means the extracted
+layouts of ldo_erramp, ldo_afb and ldo_sre with the schematics of ldo_bias
+and ldo_pass (the pass device and bias are not drawn). Schematic means all
+five cells as schematics, run before the layouts were merged.
+
+| row | quantity | limit | worst | where | run | source | state |
+|---|---|---|---|---|---|---|---|
+| function_typ | output error after PGOOD, 0 to 10 mA, typical | -1 to 1 % | -1.53 % | tt, start of the ramp from no load | function | schematic | not met |
+| function | output error after PGOOD, 0 to 10 mA | -2.5 to 2.5 % | -2.24 % | ss_hot | function | schematic | met |
+| iq | quiescent current, no load, 1.8 V, 27 C, typical | <= 60 uA | 55.5 uA | tt | iq | schematic | met |
+| shutdown | sleep current, 1.95 V, 27 C | <= 1 uA | 0.0015 uA | ff_hot | shutdown | schematic | met |
+| shutdown_hot | sleep current, 1.95 V, 105 C (stretch) | <= 5 uA | not run | | shutdown | | not run |
+| pm | main-loop phase margin, 0 to 10 mA, 10 to 100 pF | >= 45 deg | 56.5 deg | ff_hot, 0 mA, 100 pF | loop | extracted | met |
+| pm_stretch | the same (stretch) | >= 60 deg | 56.5 deg | ff_hot, 0 mA, 100 pF | loop | extracted | not met |
+| pm_afb | active-feedback loop phase margin, same points | >= 45 deg | 45.3 deg | ss_cold, 500 uA, 100 pF, 1.95 V | loop | extracted | met |
+| gm | main-loop gain margin, same points | >= 10 dB | 13.6 dB | ff_hot, 50 uA, 100 pF | loop | extracted | met |
+| undershoot | 0.1 to 10 mA step, 1 us edges, 100 pF | <= 200 mV | 128 mV | ss_hot, 1.65 V | step | extracted | met |
+| overshoot | 10 to 0.1 mA step, 1 us edges, 100 pF | <= 200 mV | 89 mV | ss_cold, 1.65 V | step | extracted | met |
+| loadreg | VOUT at 10 mA against no load, 1.65 V | -1 to 1 % | -0.002 % | ff_hot | loadreg | schematic | met |
+| accuracy | output error before trim, 1 mA, mean +- 3 sigma, 30 samples | +-2.5 % | 1.74 % | ss_cold | accuracy | schematic | met |
+| wake | EN to VOUT within 2 %, 1 mA | <= 20 us | 13.2 us | ss_hot | wake | schematic | met |
+| startup | bias enable to reference current settled | <= 3 us | 1.18 us | ss_cold | startup | schematic | met |
+| wake_peak (own) | highest VOUT on a wake, no load and 1 mA | <= 1.47 V | 1.435 V | ff_hot, 1 mA, 1.95 V | wake | schematic | met |
+| pgood_valid (own) | PGOOD after VOUT is within 2 %, 1 and 10 mA | >= 0 us | 12.3 us | ss_hot | wake | schematic | met |
+| model | model's undershoot against the transistors' | -20 to 20 % | not built | | model | model | not built |
+| seq_failures | sequencer bench, failed checks | 0 | not built | | seq_bench | | not built |
+| seq_checks | sequencer bench, checks made | >= 10 | not built | | seq_bench | | not built |
+| seq_reset | unknown outputs after reset in Icarus | 0 | not built | | seq_reset | | not built |
+| seq_setup | worst setup slack, 5 % derate | >= 0 ns | not built | | seq_flow | | not built |
+| seq_hold | worst hold slack, 5 % derate | >= 0 ns | not built | | seq_flow | | not built |
+| seq_route | violations after routing | 0 | not built | | seq_flow | | not built |
+
+Quiescent current by block, at tt, 1.8 V, no load, from `make iq-breakdown`
+(schematic): bias 2.1 uA, error amplifier 9.1 uA, active feedback 38.6 uA
+(gm4 24 uA, Av 8 uA), slew path 1.3 uA, divider 4.0 uA.
+
+## Wake sequence
+
+The sequencer (rtl/ldo_seq.sv) passes EN through a two-flop synchroniser and
+then counts CLK periods. Its parameters set the counts.
+
+| step | asserted | when | parameter |
+|---|---|---|---|
+| 1 | BIAS_EN (bias on) | 1 to 2 CLK periods after EN rises | two-flop synchroniser |
+| 2 | AMP_EN (amplifiers on) | 3 periods after BIAS_EN | AMP_CYCLES = 3 |
+| 3 | PASS_EN (pass device released through the soft start) | 2 periods after AMP_EN | PASS_CYCLES = 2 |
+| 4 | PGOOD | 19 periods after PASS_EN | PGOOD_CYCLES = 19 |
+
+At 1 MHz, PGOOD is therefore asserted 25 to 26 us after EN. In the run
+behind the wake curve below (ss_hot, 1.65 V, 1 mA, EN rising at 2.0 us),
+BIAS_EN rises at 3.5 us, AMP_EN at 6.5 us, PASS_EN at 8.5 us and PGOOD at
+27.5 us. VOUT stays near 0 V until about 11.6 us, then rises and is within
+2 % of 1.4 V from 13.4 us on, 11.4 us after EN, which leaves 14.1 us before
+PGOOD. The same corner at 10 mA (`signoff sim signoff/ldo.toml wake --corner
+ss_hot --at vdd=1.65 --at rload=140`) settles 11.4 us after EN, 14.1 us before
+PGOOD.
+
+When EN falls, at any point of the sequence, PGOOD and the three enables are
+cleared at once without waiting for CLK, VG is pulled to VIN and VOUT to 0 V.
+A pulse on EN shorter than a CLK period clears the sequence, which then starts
+again from the synchroniser. If CLK stops, the sequence holds where it is,
+and an awake regulator stays awake.
+
+![wake sequence](plots/wake.png)
+
+`make sheet-wake`, from `signoff sim signoff/ldo.toml wake --corner ss_hot
+--at vdd=1.65 --at rload=1.4k --at plot=1`: extracted core, sequencer in
+d_cosim, 100 pF and 1.4 kOhm on VOUT.
+
+## Typical characteristics
+
+Each curve is a PNG in doc/plots, made by the make target named under it from
+the run named there. `make datasheet-plots` makes them all (about an hour,
+mostly the three quiescent-current runs) and needs gnuplot-nox and KLayout.
+Extracted means the drawn cells from their extracted layouts, as in the table.
+
+### Load transient
+
+![load step into 100 pF](plots/step_100pF.png)
+
+![load step into 10 pF](plots/step_10pF.png)
+
+`make sheet-step`, from `signoff sim signoff/ldo.toml step --corner ss_hot
+--at vdd=1.65 --at plot=1`: extracted core, load stepped 0.1 to 10 mA at
+10 us and back at 40 us with 1 us edges, at the corner where the undershoot is
+largest. The left column shows the step up, the right one the release. In this
+run the undershoot is 128 mV into 100 pF and 115 mV into 10 pF, and the
+overshoot into 100 pF is 84 mV.
+
+### Loop gain
+
+![main-loop gain and phase](plots/loop_gain.png)
+
+`make sheet-loop`, from `signoff sim signoff/ldo.toml loop --corner tt --at
+vdd=1.8 --at iload=0,10m --at cload=10p,100p`: extracted core, main loop
+broken at the divider tap with the active-feedback loop closed, Middlebrook's
+loop gain from double injection (benches/bode.tcl). In these runs the phase
+margin is 66.1 deg at no load and 100 pF, and 78.7 to 79.6 deg at the other
+three points, with the unity-gain crossing between 413 and 480 kHz.
+
+### Quiescent current against temperature
+
+![quiescent current against temperature](plots/iq_temp.png)
+
+`make sheet-iq`, from `signoff sim records/ldo_records.toml iq --corner tt
+--at vdd=1.8 --at temp=-40,27,105`: schematic of all five cells with the
+gate-level sequencer, no load, awake, CLK running, the VIN current averaged
+over 28 to 32 us after EN. The records configuration simulates schematics
+only, and gives each of these runs up to 60 minutes.
+
+### Line transient
+
+Not yet made. It will come from the Verilog-A model.
+
+### Power-supply rejection against frequency
+
+Not yet made. It will come from the Verilog-A model.
+
+## Layout
+
+The error amplifier, the active-feedback stage and the slew path are drawn.
+The pass device, the divider and the bias stay schematics for now.
+
+| cell | size |
+|---|---|
+| ldo_erramp | 152.14 x 66.58 um |
+| ldo_afb | 73.41 x 84.63 um |
+| ldo_sre | 69.50 x 49.70 um |
+
+![ldo_erramp layout](plots/layout_ldo_erramp.png)
+
+![ldo_afb layout](plots/layout_ldo_afb.png)
+
+![ldo_sre layout](plots/layout_ldo_sre.png)
+
+`make sheet-layout`: KLayout in batch (layout/picture.py) on
+build/layout/*.gds from `make layout`, with the kit's layer colours.
+
+## Application notes
+
+### Enable while VIN ramps
+
+Hold EN low until VIN is within its operating range. The sequencer has no
+power-on reset of its own, because its flops are cleared by EN alone. While EN
+is low, VG is clamped to VIN and VOUT is pulled to 0 V, so the output stays
+off during the ramp.
+
+### No current limit
+
+The regulator has no current limit. A load above 10 mA, or a short on VOUT,
+is outside this specification, and you must prevent it at the chip level.
+
+### Load capacitance
+
+Keep the total capacitance on VOUT, wiring and the load's own decoupling
+included, between 10 and 100 pF. The loop margins and the step response in
+this datasheet were simulated at 10 and 100 pF and hold over that range only.
+
+### Reference and clock
+
+VREF drives MOS gates only. CLK may keep running in sleep: it enters the
+sequencer through a gate that EN holds closed, and the sleep current in the
+table was simulated with CLK running.
