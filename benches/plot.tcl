@@ -169,7 +169,7 @@ proc plot::figure_script {data png title names panels windows} {
     lappend lines "set multiplot layout $rows,[llength $windows] columnsfirst title '$title' noenhanced"
     lappend lines "set grid"
     lappend lines "set lmargin 10"
-    lappend lines "set key top right noenhanced"
+    lappend lines "set key right bottom opaque noenhanced"
     foreach window $windows {
         if {$window eq ""} {
             lappend lines "set autoscale x"
@@ -217,12 +217,12 @@ proc plot::bode_script {png title curves} {
     lappend lines "set grid"
     lappend lines "set lmargin 10"
     lappend lines "set logscale x"
-    lappend lines "set key top right noenhanced"
     foreach {column axis} {2 {gain (dB)} 3 {phase (deg)}} {
         if {$column == 2} {
-            lappend lines "set format x ''" "unset xlabel"
+            lappend lines "set format x ''" "unset xlabel" "set key top right noenhanced"
         } else {
-            lappend lines "set format x '%.0s%c'" "set xlabel 'frequency (Hz)'" "set ytics 45"
+            lappend lines "set format x '%.0s%c'" "set xlabel 'frequency (Hz)'" "set ytics 90" \
+                "set key left bottom noenhanced"
         }
         lappend lines "set ylabel '$axis'"
         set plots {}
