@@ -135,9 +135,11 @@ sheet-wake: build
 # each run takes over 20 minutes)
 sheet-iq: build
 	$(NEED_GNUPLOT)
-	signoff sim records/ldo_records.toml iq --corner tt --at vdd=1.8 --at temp=-40,27,105 -j 2 --out $(SHEET_RUNS)/iq
-	tclsh benches/sweep.tcl $(SHEET_RUNS)/iq/spec/values.csv iq temp $(SHEET_RUNS)/iq/iq_temp.txt
-	tclsh benches/plot.tcl -points $(SHEET_RUNS)/iq/iq_temp.txt $(SHEET_PLOTS)/iq_temp.png \
+	@mkdir -p $(SHEET_RUNS)
+	set -o pipefail; signoff sim records/ldo_records.toml iq --corner tt --at vdd=1.8 --at temp=-40,27,105 -j 2 \
+		--out $(SHEET_RUNS)/iq 2>&1 | tee $(SHEET_RUNS)/iq.log
+	tclsh benches/sweep.tcl $(SHEET_RUNS)/iq.log iq iq_ua temp $(SHEET_RUNS)/iq_temp.txt
+	tclsh benches/plot.tcl -points $(SHEET_RUNS)/iq_temp.txt $(SHEET_PLOTS)/iq_temp.png \
 		"iq: tt, 1.8 V, no load" "temperature (C)" "quiescent current (uA)"
 
 # the drawn core cells

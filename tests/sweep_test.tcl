@@ -36,47 +36,38 @@ proc refuses {name script pattern} {
     }
 }
 
-# x and value columns of a sweep
-proc pairs {points} {
-    set pairs {}
-    foreach point $points {
-        lappend pairs [lrange $point 0 1]
-    }
-    return $pairs
-}
-
 puts "sweep tests: a current against temperature"
-set records [sweep::read_values [file join $cases iq_temp.csv]]
-equal "four records read" {llength $records} 4
-equal "three temperatures in rising order" {pairs [sweep::points $records iq temp]} {{-40 48.5} {27 55.5} {105 61.25}}
-equal "unit and netlist kept" {lrange [lindex [sweep::points $records iq temp] 0] 2 3} {uA extracted}
-equal "the other row alone" {pairs [sweep::points $records shutdown vdd]} {{1.95 0.0015}}
-equal "reversed table, same order" {pairs [sweep::points [lreverse $records] iq temp]} {{-40 48.5} {27 55.5} {105 61.25}}
+set runs [sweep::read_runs [file join $cases iq_temp.log] iq]
+equal "three runs of the bench read" {llength $runs} 3
+equal "three temperatures in rising order" {sweep::points $runs iq_ua temp} {{-40.0 48.5} {27.0 55.5} {105.0 61.25}}
+equal "another figure of the same runs" {sweep::points $runs vout_idle_v temp} {{-40.0 1.4001} {27.0 1.4001} {105.0 1.4002}}
+equal "reversed runs, same order" {sweep::points [lreverse $runs] iq_ua temp} {{-40.0 48.5} {27.0 55.5} {105.0 61.25}}
+equal "the other bench alone" {sweep::points [sweep::read_runs [file join $cases iq_temp.log] shutdown] ishdn_ua vdd} {{1.95 0.0015}}
 
-puts "sweep tests: tables that give no curve"
-refuses "row not in the table" {sweep::points $records wake temp} "*no value of wake*"
-refuses "two values at one temperature" {sweep::points [sweep::read_values [file join $cases iq_twice.csv]] iq temp} "*two values at temp=27*"
-refuses "record without the key" {sweep::points [sweep::read_values [file join $cases no_key.csv]] iq temp} "*gives no temp*"
-refuses "key only as a prefix" {sweep::points $records iq tem} "*gives no tem*"
+puts "sweep tests: runs that give no curve"
+refuses "bench not in the log" {sweep::read_runs [file join $cases iq_temp.log] wake} "*no run of wake*"
+refuses "two runs at one temperature" {sweep::points [sweep::read_runs [file join $cases iq_twice.log] iq] iq_ua temp} "*two runs at temp=27.0*"
+refuses "run without the setting" {sweep::points [sweep::read_runs [file join $cases no_key.log] iq] iq_ua temp} "*gives no temp*"
+refuses "run without the figure" {sweep::points [sweep::read_runs [file join $cases no_figure.log] iq] iq_ua temp} "*temp=27.0 gave no iq_ua*"
+refuses "setting only as a prefix" {sweep::points $runs iq_ua tem} "*gives no tem*"
 
-puts "sweep tests: missing and garbled tables"
-refuses "missing table" {sweep::read_values [file join $cases absent.csv]} "*missing*"
-refuses "garbled header" {sweep::read_values [file join $cases garbled_header.csv]} "*unexpected header*"
-refuses "garbled value" {sweep::read_values [file join $cases garbled_value.csv]} "*not a number*"
-refuses "short line" {sweep::read_values [file join $cases short_line.csv]} "*expected 5 fields, found 4*"
+puts "sweep tests: missing and garbled logs"
+refuses "missing log" {sweep::read_runs [file join $cases absent.log] iq} "*missing*"
+refuses "timed-out run" {sweep::read_runs [file join $cases timed_out.log] iq} "*line 2: cannot read*"
+refuses "garbled value" {sweep::read_runs [file join $cases garbled_value.log] iq} "*cannot read 'iq_ua=55.5uA'*"
 
 puts "sweep tests: the script"
 set out [file join $scratch iq_temp.txt]
 set script [file join $root benches sweep.tcl]
-if {[catch {exec tclsh $script [file join $cases iq_temp.csv] iq temp $out} output]} {
+if {[catch {exec tclsh $script [file join $cases iq_temp.log] iq iq_ua temp $out} output]} {
     report "script writes the curve" 0 $output
 } else {
     set handle [open $out]
     set text [read $handle]
     close $handle
-    equal "script writes the curve" {set text} "# temp iq_uA\n-40 48.5\n27 55.5\n105 61.25\n"
+    equal "script writes the curve" {set text} "# temp iq_ua\n-40.0 48.5\n27.0 55.5\n105.0 61.25\n"
 }
-report "script fails on a garbled table" [catch {exec tclsh $script [file join $cases garbled_value.csv] iq temp $out}] "it exited 0"
+report "script fails on a timed-out run" [catch {exec tclsh $script [file join $cases timed_out.log] iq iq_ua temp $out}] "it exited 0"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
