@@ -1,20 +1,12 @@
 # Loop-margin script tests
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join [file dirname [file normalize [info script]]] loop_lib.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches margin.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests margin]
 file delete -force $scratch
 file mkdir $scratch
-
-# loop models: gain over real poles (Hz), optionally negated
-proc model {gain poles f} {
-    set t [list $gain 0.0]
-    foreach pole $poles {
-        set t [margin::div $t [list 1.0 [expr {$f/$pole}]]]
-    }
-    return $t
-}
 
 # analytic unity crossing and phase margin of a model, by bisection
 proc model_margin {gain poles} {
@@ -52,21 +44,6 @@ proc model_gain_margin {gain poles} {
         }
     }
     expr {-20.0*log10([margin::magnitude [model $gain $poles $low]])}
-}
-
-# a break file as the loop bench writes it, for a loop A driven through Ro
-# into Rin (ratio = Ro/Rin): Tv = A + ratio, Ti = (1 + A)/ratio
-proc write_break {path gain poles ratio {sign 1}} {
-    set handle [open $path w]
-    for {set k 0} {$k <= 200} {incr k} {
-        set f [expr {10**($k/20.0)}]
-        lassign [model [expr {$sign*$gain}] $poles $f] ar ai
-        set tv [list [expr {$ar + $ratio}] $ai]
-        set ti [list [expr {(1.0 + $ar)/$ratio}] [expr {$ai/$ratio}]]
-        set iy [margin::div $ti [margin::add {1.0 0.0} $ti]]
-        puts $handle [format "%.10e 1 0 %.10e %.10e %.10e %.10e %.10e %.10e" $f $f [expr {-[lindex $tv 0]}] [expr {-[lindex $tv 1]}] $f [lindex $iy 0] [lindex $iy 1]]
-    }
-    close $handle
 }
 
 puts "margin tests: synthetic loops"
