@@ -40,7 +40,7 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - N1's wire between drawn cells counted as zero
      - medium
      - ldo_core keeps its wire estimates
-     - ``make crossings`` (+20 fF on N1), recorded before the repair only; not rerun
+     - ``make crossings`` (+20 fF on N1): pm and pm_afb move by under 2.5 deg at ss_hot and ff_hot (schematic)
    * - R6
      - headroom at ss_cold, 1.65 V
      - high

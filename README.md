@@ -103,25 +103,26 @@ and fails when a run fails.
 
 ### Crossings
 
-Every crossing was run on today's circuit, with the loop bench over the loads
-and capacitors of the pm row and the step bench at both supply ends where the
-corner leaves the supply free.
+`make crossings` ran on 2026-12-23 on the repaired loop, with every leaf cell
+from its schematic (records/ldo_records.toml lists no layouts), the loop bench
+over the loads and capacitors of the pm row and the step bench at both supply
+ends where the corner leaves the supply free. Every run gave its figures.
 
-| corner | process, supply, temperature, passives | least pm_deg | least gm_db | least pm_afb_deg | step |
+| corner | process, supply, temperature, passives | least pm_deg | least gm_db | least pm_afb_deg | worst undershoot, overshoot (100 pF) |
 |---|---|---|---|---|---|
-| ss_cold_hv | ss, 1.95 V, -40 C, high | 75.3 | 8.4 (10 pF, 50 uA) | 33.1 (10 pF, 0 mA) | rings (10 pF 568 turns, 100 pF 251) |
-| ss_hot_hv | ss, 1.95 V, 105 C, high | 79.9 | 11.2 | 37.5 (10 pF, 0 mA) | rings |
-| ff_cold | ff, both ends, -40 C, low | 56.4 (100 pF, 0 mA, 1.95 V) | 9.2 (100 pF, 0 mA, 1.95 V) | 65.6 | rings |
-| ss_cold_rclow | ss, both ends, -40 C, low | 59.7 | 9.0 (100 pF, 0 mA, 1.95 V) | 53.9 | rings |
-| ss_hot_rclow | ss, both ends, 105 C, low | 73.7 | 13.8 | 50.9 | rings |
-| ff_hot_rchigh | ff, both ends, 105 C, high | 71.5 | 14.0 | 61.3 | rings |
+| ss_cold_hv | ss, 1.95 V, -40 C, high | 71.5 | 18.8 | 49.8 (100 pF, 500 uA) | 87.9, 72.8 mV |
+| ss_hot_hv | ss, 1.95 V, 105 C, high | 70.2 | 23.8 | 51.1 (100 pF, 500 uA) | 108.8, 70.1 mV |
+| ff_cold | ff, both ends, -40 C, low | 48.0 (100 pF, 0 mA, 1.65 V) | 11.3 (100 pF, 50 uA, 1.65 V) | 48.8 (100 pF, 500 uA, 1.95 V) | 86.2, 57.7 mV |
+| ss_cold_rclow | ss, both ends, -40 C, low | 50.6 (100 pF, 0 mA, 1.65 V) | 12.4 | 49.8 | 88.9, 52.3 mV |
+| ss_hot_rclow | ss, both ends, 105 C, low | 58.5 | 17.8 | 52.5 | 108.4, 50.2 mV |
+| ff_hot_rchigh | ff, both ends, 105 C, high | 67.7 | 20.2 | 51.0 | 114.5, 97.8 mV |
 
-Every step run rings after the rising edge in both copies, so none gives an
-undershoot figure. The shutdown current at 1.95 V, 27 C is 0.0015 uA at fs
-and 0.0010 uA at sf. With 20 fF more on N1 (the loop bench's cn1_extra), the
-margins hardly move: at ss_hot, 10 mA, 100 pF the main loop keeps 91.5 deg
-and the inner loop has no unity crossing either way; at ff_hot, 0 mA, 10 pF
-pm goes from 85.5 to 85.4 deg and pm_afb from 76.7 to 77.9 deg.
+No step run rings past the step bench's limit of three turns. The shutdown
+current at 1.95 V, 27 C is 0.0015 uA at fs and 0.0010 uA at sf. With 20 fF
+more on N1 (the loop bench's cn1_extra), the margins hardly move: at ss_hot,
+10 mA, 100 pF pm goes from 79.0 to 78.4 deg and pm_afb from 79.2 to 81.3 deg;
+at ff_hot, 0 mA, 10 pF pm goes from 79.0 to 78.5 deg and pm_afb from 59.5 to
+61.9 deg.
 
 ### Quiescent current by block
 
