@@ -40,8 +40,9 @@ proc read_options {argv} {
     return $options
 }
 
-# Read the cells' port orders from the library
+# Read the cells' port orders and device counts from the library
 proc read_library {path} {
+    global devices
     if {[catch {open $path r} channel]} { fail "can't read library $path" }
     set text [read $channel]
     close $channel
@@ -50,6 +51,8 @@ proc read_library {path} {
     regsub -all {\n\+} $text { } text
 
     set cells [dict create]
+    set devices [dict create]
+    set current ""
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
             set ports {}
@@ -58,6 +61,12 @@ proc read_library {path} {
                 lappend ports $word
             }
             dict set cells $name $ports
+            dict set devices $name 0
+            set current $name
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set current ""
+        } elseif {$current ne "" && [regexp {^\s*[A-Za-z]} $line]} {
+            dict incr devices $current
         }
     }
     if {[dict size $cells] == 0} { fail "no .subckt in library $path" }
@@ -321,12 +330,23 @@ foreach net [dict keys $ports_direction] {
 }
 
 # Connect one cell by pin name
+# A cell with only supply pins is a decap, kept for its capacitance, or a
+# fill or tap cell, which holds no device and is left out.
 proc cell_line {instance cell connections} {
-    global cells bulk_pins power ground
+    global cells devices bulk_pins power ground
     if {![dict exists $cells $cell]} { fail "cell $cell of $instance is not in the library" }
     set order [dict get $cells $cell]
-    foreach pin $bulk_pins {
-        if {$pin ni $order} { fail "cell $cell has no $pin pin" }
+    set signal_pins {}
+    foreach pin $order {
+        if {$pin ni $bulk_pins} { lappend signal_pins $pin }
+    }
+    if {[llength $signal_pins] == 0} {
+        if {[dict get $devices $cell] == 0} { return "" }
+    } else {
+        if {[dict get $devices $cell] == 0} { fail "cell $cell of $instance has no devices in the library" }
+        foreach pin $bulk_pins {
+            if {$pin ni $order} { fail "cell $cell has no $pin pin" }
+        }
     }
     set first_bulk [lsearch -exact $order [lindex $bulk_pins 0]]
     foreach pin [dict keys $connections] {
@@ -350,14 +370,20 @@ proc cell_line {instance cell connections} {
 }
 
 set lines {}
+set left_out 0
 set instance_names [dict create]
 proc add_instance {name cell connections} {
-    global lines instance_names
+    global lines instance_names left_out
     regsub -all {[^A-Za-z0-9_]} $name _ name
     set key [string tolower $name]
     if {[dict exists $instance_names $key]} { fail "two instances named X$name" }
     dict set instance_names $key 1
-    lappend lines [cell_line $name $cell $connections]
+    set line [cell_line $name $cell $connections]
+    if {$line eq ""} {
+        incr left_out
+    } else {
+        lappend lines $line
+    }
 }
 
 # Place the port buffers
@@ -407,11 +433,15 @@ foreach entry $instances {
 # Write the subcircuit
 set subckt [dict get $options subckt]
 set text "* [dict get $options module] at gate level\n"
-append text "* Written by flow/seq_netlist.tcl from [file tail [dict get $options verilog]]: [llength $instances] cells\n"
+set written [expr {[llength $instances] - $left_out}]
+append text "* Written by flow/seq_netlist.tcl from [file tail [dict get $options verilog]]: $written cells\n"
+if {$left_out} {
+    append text "* $left_out fill and tap cells, which hold no device, are left out\n"
+}
 append text ".subckt $subckt [join $ports]\n"
 append text "[join $lines \n]\n"
 append text ".ends $subckt\n"
 if {[catch {open [dict get $options o] w} channel]} { fail "can't write [dict get $options o]" }
 puts -nonewline $channel $text
 close $channel
-puts "seq_netlist: [dict get $options o]: [llength $instances] cells, [llength $ports] ports"
+puts "seq_netlist: [dict get $options o]: $written cells, $left_out left out, [llength $ports] ports"

@@ -12,6 +12,8 @@ set common [list -library $cases/cells.spice -module small -subckt small_wrap \
 # Each case: name, netlist, expected outcome and, for a pass, the known answer
 set tests {
     good         good.v         pass good.expected.spice
+    physical     physical.v     pass physical.expected.spice
+    no_devices   no_devices.v   fail {}
     garbled      garbled.v      fail {}
     unknown_cell unknown_cell.v fail {}
     open_input   open_input.v   fail {}
