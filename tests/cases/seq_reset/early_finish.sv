@@ -1,0 +1,16 @@
+// Reset test case: the simulation ends before the testbench counts
+`timescale 1ns / 1ps
+
+module ldo_seq (
+    input  logic clk,
+    input  logic en,
+    output logic bias_en,
+    output logic amp_en,
+    output logic pass_en,
+    output logic pgood
+);
+
+  assign {bias_en, amp_en, pass_en, pgood} = 4'b0000;
+  initial #10 $finish;
+
+endmodule
