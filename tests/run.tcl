@@ -32,6 +32,8 @@ foreach suite {
     {tclsh tests/split_supply_test.tcl}
     {tclsh tests/plot_test.tcl}
     {make --no-print-directory test-seq-netlist}
+    {make --no-print-directory test-seq-reset}
+    {make --no-print-directory test-seq-flow}
 } {
     puts "== $suite"
     lassign [run_logged $suite] status output
