@@ -21,10 +21,10 @@ export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5.52 5.44 44.16 43.52
 export PLACE_DENSITY = 0.35
 
-# Fill gaps with decaps first, so the logic's supply has local charge
-export FILL_CELLS = sky130_fd_sc_hd__decap_12 sky130_fd_sc_hd__decap_8 \
-	sky130_fd_sc_hd__decap_6 sky130_fd_sc_hd__decap_4 sky130_fd_sc_hd__decap_3 \
-	sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_1
+# Build the clock tree of small buffers
+# The gate-level SPICE netlist simulates every cell of the tree at each clock
+# edge, and eleven registers at 1 MHz need no strong drive.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 
 # Report each corner's slack after the final report
 export POST_FINAL_REPORT_TCL = $(SEQ_ROOT)/flow/seq_final.tcl

@@ -304,3 +304,11 @@ D (a numerical hold violation): amp_en, pass_en and pgood came after 2, 1 and
 1 cycles instead of 3, 2 and 12. Tighter tolerances and gear integration did
 not cure it; a 0.2 ns maximum step did. Decks that wake the gate-level view
 (iq) use 0.2 ns; the sleep deck uses 0.5 ns.
+
+### Routed netlist too slow for the current benches
+The first routed sequencer filled its gaps with decap cells and took the
+flow's default clock tree of clkbuf_8 cells: 125 cells against the 26 of the
+plain synthesis. iq and shutdown at tt then ran past their 20-minute limit
+(both timed out, on a machine shared with other simulations). The fill is
+now the kit's plain fill cells, which hold no device, and the clock tree is
+built of clkbuf_2 cells.
