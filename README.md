@@ -52,6 +52,17 @@ leaves the full table in build/signoff/ldo/spec/table.md.
 | startup | <= 3 us | 1.18 us | ss_cold | schematic | met |
 | wake_peak (own) | <= 1.47 V | 1.435 V | ff_hot, 1 mA, 1.95 V | schematic | met |
 | pgood_valid (own) | >= 0 us | 12.3 us | ss_hot, no load | schematic | met |
+| seq_reset | 0 | 0 of 216 outputs checked, each view | Icarus, from every register unknown | RTL and routed netlist | met |
+| seq_setup | >= 0 ns | 996.4 ns | slow Liberty (ss, 100 C, 1.60 V), 5 % derate | routed, extracted | met |
+| seq_hold | >= 0 ns | 0.196 ns | fast Liberty (ff, -40 C, 1.95 V), 5 % derate | routed, extracted | met |
+| seq_route | 0 | 0 | detailed routing and antenna check | routed | met |
+
+The sequencer's rows come from `make seq-flow` (OpenROAD-flow-scripts,
+sky130hd, 2 cores, about 3 minutes) and from `signoff sim signoff/ldo.toml
+seq_flow --corner tt` and `... seq_reset --corner tt`, run on 2026-12-23. The
+flow times the routed, extracted design at both Liberty corners in one session
+(flow/seq_final.tcl writes each corner's worst slack). The least hold slack is
+on the synchroniser's second flop.
 
 Compensation totals 1.85 pF: Cm 0.1 pF, the Miller capacitor beside Mp's
 gate-drain 1.0 pF, the slew path's Ca 0.35 pF and the divider's MIM 0.3 pF.
@@ -70,17 +81,19 @@ Quiescent current by block, `make iq-breakdown` at tt, 1.8 V, no load:
 ## Use
 
 You need ngspice 45 (with its XSPICE d_cosim and the Icarus shim), Icarus
-Verilog, Yosys, tclsh, make, the sky130A kit under `$PDK_ROOT`, and
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh,
+make, the sky130A kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
 ```
 make          # builds the sequencer views, then runs the function bench at typical
+make seq-flow # places and routes the sequencer (part of make build)
 make test     # builds everything, runs the own tests, then signoff run on each configuration
 ```
 
-`make` takes about a minute, and `make test` about 25 minutes on 8 cores.
+`make` takes about three minutes, two of them in the sequencer's flow, and `make test` about 25 minutes on 8 cores.
 
 `.ci/run` installs the Debian packages it needs and calls `make test`. One
 bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.
@@ -188,7 +201,7 @@ about a minute.
 |---|---|
 | spice/ | leaf cells (ldo_bias, ldo_erramp, ldo_afb, ldo_sre, ldo_pass), ldo_core, tahr_ldo, the d_cosim view of the sequencer |
 | rtl/ | the sequencer (SystemVerilog) and its make rules |
-| flow/ | the sequencer's synthesis and the Tcl writer of its gate-level SPICE netlist |
+| flow/ | the sequencer's OpenROAD flow (config.mk, SDC, run script, corner report) and the Tcl writer of its gate-level SPICE netlist |
 | benches/ | ngspice decks, one a bench, the loop-margin script, the plot script and the supply splitter |
 | signoff/ | ldo.toml, the locked limits, the pending list |
 | records/ | the configuration of the records outside CI |
