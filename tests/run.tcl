@@ -37,6 +37,8 @@ foreach suite {
     {tclsh tests/bode_test.tcl}
     {tclsh tests/sweep_test.tcl}
     {make --no-print-directory test-seq-netlist}
+    {make --no-print-directory test-seq-reset}
+    {make --no-print-directory test-seq-flow}
 } {
     puts "== $suite"
     lassign [run_logged $suite] status output

@@ -104,10 +104,10 @@ five cells as schematics, run before the layouts were merged.
 | model | model's undershoot against the transistors' | -20 to 20 % | -9.6 % | ss_cold (model 94.6 mV, transistors 104.7 mV) | model | model against extracted core | met |
 | seq_failures | sequencer bench, failed checks | 0 | 0 | tt | seq_bench | RTL in d_cosim around the model | met |
 | seq_checks | sequencer bench, checks made | >= 10 | 12 | tt | seq_bench | RTL in d_cosim around the model | met |
-| seq_reset | unknown outputs after reset in Icarus | 0 | not built | | seq_reset | | not built |
-| seq_setup | worst setup slack, 5 % derate | >= 0 ns | not built | | seq_flow | | not built |
-| seq_hold | worst hold slack, 5 % derate | >= 0 ns | not built | | seq_flow | | not built |
-| seq_route | violations after routing | 0 | not built | | seq_flow | | not built |
+| seq_reset | unknown outputs after reset in Icarus | 0 | 0 | tt | seq_reset | RTL and routed netlist | met |
+| seq_setup | worst setup slack, 5 % derate | >= 0 ns | 996.4 ns | slow Liberty (ss, 100 C, 1.60 V) | seq_flow | routed, extracted | met |
+| seq_hold | worst hold slack, 5 % derate | >= 0 ns | 0.196 ns | fast Liberty (ff, -40 C, 1.95 V) | seq_flow | routed, extracted | met |
+| seq_route | violations after routing | 0 | 0 | detailed routing | seq_flow | routed | met |
 
 Quiescent current by block, at tt, 1.8 V, no load, from `make iq-breakdown`
 (schematic): bias 2.1 uA, error amplifier 9.1 uA, active feedback 38.6 uA

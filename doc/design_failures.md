@@ -308,3 +308,11 @@ not cure it; a 0.2 ns maximum step did. Decks that wake the gate-level view
 ## iq and shutdown benches past their time limit in CI
 
 With the drawn cells merged, the iq bench (whole macro, gate-level sequencer, fixed 0.2 ns steps over 32 us) did not finish in 20 minutes on a loaded 8-core run, and shutdown missed it as well once other runs shared the machine. The cause was the kit cells' inner nodes, whose charge lies below ngspice's default chgtol of 10 fC. The step control then ignores them, and with trapezoidal steps of 1 ns or more the counter skips or doubles edges (PGOOD at 23.5 us instead of 26.5 us, or never). Fixed steps of 0.2 ns only hid this. Both decks now set method=gear and chgtol=1e-16 and allow steps of up to 5 ns. iq at tt took 7.6 minutes instead of more than 20 on the same machine and gave 55.48 uA, as before (55.49 uA at fixed 0.5 ns). The iq bench now gives no figure when PGOOD is not at its count (26.5 us).
+### Routed netlist too slow for the current benches
+The first routed sequencer filled its gaps with decap cells and took the
+flow's default clock tree of clkbuf_8 cells: 125 cells against the 26 of the
+plain synthesis. iq and shutdown at tt then ran past their 20-minute limit
+(both timed out, on a machine shared with other simulations). The fill is
+now the kit's plain fill cells, which hold no device, and the clock tree is
+built of clkbuf_2 cells (48 cells). shutdown at tt, 1.95 V, 27 C then ran in
+16 minutes (0.00135 uA); iq at tt still timed out at 20 minutes (open).
