@@ -86,8 +86,8 @@ five cells as schematics, run before the layouts were merged.
 |---|---|---|---|---|---|---|---|
 | function_typ | output error after PGOOD, 0 to 10 mA, typical | -1 to 1 % | -1.53 % | tt, start of the ramp from no load | function | schematic | not met |
 | function | output error after PGOOD, 0 to 10 mA | -2.5 to 2.5 % | -2.24 % | ss_hot | function | schematic | met |
-| iq | quiescent current, no load, 1.8 V, 27 C, typical | <= 60 uA | 55.5 uA | tt | iq | schematic | met |
-| shutdown | sleep current, 1.95 V, 27 C | <= 1 uA | 0.0015 uA | ff_hot | shutdown | schematic | met |
+| iq | quiescent current, no load, 1.8 V, 27 C, typical | <= 60 uA | 55.6 uA | tt | iq | schematic | met |
+| shutdown | sleep current, 1.95 V, 27 C | <= 1 uA | 0.0020 uA | ff_hot | shutdown | schematic | met |
 | shutdown_hot | sleep current, 1.95 V, 105 C (stretch) | <= 5 uA | not run | | shutdown | | not run |
 | pm | main-loop phase margin, 0 to 10 mA, 10 to 100 pF | >= 45 deg | 56.5 deg | ff_hot, 0 mA, 100 pF | loop | extracted | met |
 | pm_stretch | the same (stretch) | >= 60 deg | 56.5 deg | ff_hot, 0 mA, 100 pF | loop | extracted | not met |
