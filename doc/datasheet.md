@@ -191,11 +191,23 @@ applies at 27 C alone, so the hot figure is above it without missing a row.
 
 ### Line transient
 
-Not yet made. It will come from the Verilog-A model.
+`make model-linestep` steps VIN from 1.65 to 1.95 V and back, each in 1 us, at
+1 and 10 mA into 100 pF, on the Verilog-A model with its tt parameters (model,
+not transistors). VOUT rises 56.9 mV at 1 mA and 55.4 mV at 10 mA on the
+rising step, and dips 48.2 and 47.9 mV on the return.
+
+![line transient, model](plots/model_linestep.png)
 
 ### Power-supply rejection against frequency
 
-Not yet made. It will come from the Verilog-A model.
+`make model-psr` runs an .ac of VOUT against VIN on the Verilog-A model with
+its tt parameters at 1.8 V, 0.1 and 10 mA, 10 and 100 pF (model, not
+transistors). The rejection is -95 dB at 1 kHz and -41 to -44 dB at 100 kHz,
+and it is lost near 2 to 10 MHz, where VOUT follows VIN (up to +2 dB). The
+model refers N1 and X to ground, where the transistors' stages follow VIN, so
+take its figure below 100 kHz as an upper bound.
+
+![power-supply rejection, model](plots/model_psr.png)
 
 ## Layout
 
