@@ -28,9 +28,10 @@ power-good.
 ## Results
 
 The [datasheet](doc/datasheet.md) holds the electrical table: every row of the
-specification with its limit, worst figure, corner, run and source, from
-individual `signoff sim signoff/ldo.toml BENCH --corner C` runs on 2026-12-23
-at the four locked corners. It also has the ports, the operating conditions,
+specification with its limit, worst figure, corner, run and source, from one
+full `signoff run signoff/ldo.toml` in a clean clone on 2026-12-23 (SIGNOFF
+OPEN: every row met but function_typ, which is listed in signoff/pending, and
+every planted fault caught). It also has the ports, the operating conditions,
 the wake sequence, the curves and the application notes. `signoff run` leaves
 the full table in build/signoff/ldo/spec/table.md.
 

@@ -69,45 +69,50 @@ with the clock.
 ## Electrical characteristics
 
 The limits are the specification's, and rows marked (own) are the project's
-additions. Each worst figure comes from an individual run of
-`signoff sim signoff/ldo.toml BENCH --corner C` at the four locked corners:
-tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V, 105 C) and
-ff_hot (1.95 V, 105 C), at the supply and load points of each row. The run
-column names the bench. These figures are not yet from one full `signoff run`,
-and this table will be replaced by the one that such a run leaves in
+additions. Every worst figure comes from one full `signoff run
+signoff/ldo.toml` in a clean clone on 2026-12-23 (`make test`), at the four
+locked corners: tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V,
+105 C) and ff_hot (1.95 V, 105 C), at the supply and load points of each row.
+The run column names the bench, and the run leaves this table in
 build/signoff/ldo/spec/table.md.
 
 The source column says what was simulated. Extracted means the extracted
 layouts of ldo_erramp, ldo_afb and ldo_sre with the schematics of ldo_bias
-and ldo_pass (the pass device and bias are not drawn). Schematic means all
-five cells as schematics, run before the layouts were merged.
+and ldo_pass, which are not drawn. Every transistor row below ran on that
+netlist, and signoff reports it as "on the schematic" because two of its
+cells are schematics. The sequencer rows come from logic simulation and the
+OpenROAD flow.
 
 | row | quantity | limit | worst | where | run | source | state |
 |---|---|---|---|---|---|---|---|
-| function_typ | output error after PGOOD, 0 to 10 mA, typical | -1 to 1 % | -1.53 % | tt, start of the ramp from no load | function | schematic | not met |
-| function | output error after PGOOD, 0 to 10 mA | -2.5 to 2.5 % | -2.24 % | ss_hot | function | schematic | met |
-| iq | quiescent current, no load, 1.8 V, 27 C, typical | <= 60 uA | 55.6 uA | tt | iq | schematic | met |
-| shutdown | sleep current, 1.95 V, 27 C | <= 1 uA | 0.0020 uA | ff_hot | shutdown | schematic | met |
-| shutdown_hot | sleep current, 1.95 V, 105 C (stretch) | <= 5 uA | not run | | shutdown | | not run |
-| pm | main-loop phase margin, 0 to 10 mA, 10 to 100 pF | >= 45 deg | 56.5 deg | ff_hot, 0 mA, 100 pF | loop | extracted | met |
-| pm_stretch | the same (stretch) | >= 60 deg | 56.5 deg | ff_hot, 0 mA, 100 pF | loop | extracted | not met |
+| function_typ | output error after PGOOD, 0 to 10 mA, typical | -1 to 1 % | -1.64 % | tt, start of the ramp from no load | function | extracted | not met |
+| function | output error after PGOOD, 0 to 10 mA | -2.5 to 2.5 % | -2.01 % | ss_hot | function | extracted | met |
+| iq | quiescent current, no load, 1.8 V, 27 C, typical | <= 60 uA | 55.6 uA | tt | iq | extracted, routed sequencer | met |
+| shutdown | sleep current, 1.95 V, 27 C | <= 1 uA | 0.0020 uA | ff_hot | shutdown | extracted, routed sequencer | met |
+| shutdown_hot | sleep current, 1.95 V, 105 C (stretch) | <= 5 uA | 0.055 uA | ff_hot | shutdown | extracted, routed sequencer | met |
+| pm | main-loop phase margin, 0 to 10 mA, 10 to 100 pF | >= 45 deg | 56.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | loop | extracted | met |
+| pm_stretch | the same (stretch) | >= 60 deg | 56.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | loop | extracted | not met |
 | pm_afb | active-feedback loop phase margin, same points | >= 45 deg | 45.3 deg | ss_cold, 500 uA, 100 pF, 1.95 V | loop | extracted | met |
-| gm | main-loop gain margin, same points | >= 10 dB | 13.6 dB | ff_hot, 50 uA, 100 pF | loop | extracted | met |
+| gm | main-loop gain margin, same points | >= 10 dB | 13.6 dB | ff_hot, 50 uA, 100 pF, 1.65 V | loop | extracted | met |
 | undershoot | 0.1 to 10 mA step, 1 us edges, 100 pF | <= 200 mV | 128 mV | ss_hot, 1.65 V | step | extracted | met |
 | overshoot | 10 to 0.1 mA step, 1 us edges, 100 pF | <= 200 mV | 89 mV | ss_cold, 1.65 V | step | extracted | met |
-| loadreg | VOUT at 10 mA against no load, 1.65 V | -1 to 1 % | -0.002 % | ff_hot | loadreg | schematic | met |
-| accuracy | output error before trim, 1 mA, mean +- 3 sigma, 30 samples | +-2.5 % | 1.74 % | ss_cold | accuracy | schematic | met |
-| wake | EN to VOUT within 2 %, 1 mA | <= 20 us | 13.2 us | ss_hot | wake | schematic | met |
-| startup | bias enable to reference current settled | <= 3 us | 1.18 us | ss_cold | startup | schematic | met |
-| wake_peak (own) | highest VOUT on a wake, no load and 1 mA | <= 1.47 V | 1.435 V | ff_hot, 1 mA, 1.95 V | wake | schematic | met |
-| pgood_valid (own) | PGOOD after VOUT is within 2 %, 1 and 10 mA | >= 0 us | 12.3 us | ss_hot | wake | schematic | met |
-| model | model's undershoot against the transistors' | -20 to 20 % | -9.6 % | ss_cold (model 94.6 mV, transistors 104.7 mV) | model | model against extracted core | met |
+| loadreg | VOUT at 10 mA against no load, 1.65 V | -1 to 1 % | -0.0014 % | ff_hot | loadreg | extracted | met |
+| accuracy | output error before trim, 1 mA, mean +- 3 sigma, 30 samples | +-2.5 % | 1.65 % | ss_cold | accuracy | extracted | met |
+| wake | EN to VOUT within 2 %, 1 mA | <= 20 us | 11.4 us | ss_hot, 1.65 V | wake | extracted | met |
+| startup | bias enable to reference current settled | <= 3 us | 1.18 us | ss_cold | startup | schematic (ldo_bias) | met |
+| model | model's undershoot against the transistors' | -20 to 20 % | -9.6 % | ss_cold | model | model against extracted core | met |
 | seq_failures | sequencer bench, failed checks | 0 | 0 | tt | seq_bench | RTL in d_cosim around the model | met |
 | seq_checks | sequencer bench, checks made | >= 10 | 12 | tt | seq_bench | RTL in d_cosim around the model | met |
 | seq_reset | unknown outputs after reset in Icarus | 0 | 0 | tt | seq_reset | RTL and routed netlist | met |
 | seq_setup | worst setup slack, 5 % derate | >= 0 ns | 996.4 ns | slow Liberty (ss, 100 C, 1.60 V) | seq_flow | routed, extracted | met |
 | seq_hold | worst hold slack, 5 % derate | >= 0 ns | 0.196 ns | fast Liberty (ff, -40 C, 1.95 V) | seq_flow | routed, extracted | met |
 | seq_route | violations after routing | 0 | 0 | detailed routing | seq_flow | routed | met |
+| pgood_valid (own) | PGOOD after VOUT is within 2 %, 1 and 10 mA | >= 0 us | 14.1 us | ss_hot, 1 mA, 1.65 V | wake | extracted | met |
+| wake_peak (own) | highest VOUT on a wake, no load and 1 mA | <= 1.47 V | 1.426 V | ff_hot, no load, 1.95 V | wake | extracted | met |
+
+function_typ is open: with the load ramped in 50 us from no load, VOUT dips at
+the start of the ramp, and three recorded attempts (doc/design_failures.md)
+did not bring it within 1 %.
 
 Quiescent current by block, at tt, 1.8 V, no load, from `make iq-breakdown`
 (schematic): bias 2.1 uA, error amplifier 9.1 uA, active feedback 38.6 uA
