@@ -24,6 +24,16 @@ proc near {name script expected tolerance} {
     }
 }
 
+# a value within a share of itself
+proc near_relative {name script expected share} {
+    if {[catch {uplevel 1 $script} value]} {
+        report $name 0 "error: $value"
+    } else {
+        report $name [expr {abs($value - $expected) <= $share*abs($expected)}] \
+            "got $value, expected $expected +- [expr {100*$share}] %"
+    }
+}
+
 # a result equal to a string
 proc equal {name script expected} {
     if {[catch {uplevel 1 $script} value]} {

@@ -1,21 +1,9 @@
 # Model bench failure tests
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests model_bench]
 file delete -force $scratch
 file mkdir $scratch
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
 
 # run the bench with an environment; it must exit non-zero and say why
 proc must_fail {name settings pattern} {
@@ -44,5 +32,4 @@ close $handle
 must_fail "missing netlist" [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $scratch absent.spice] \
     SIGNOFF_DIR $scratch SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt] "*block simulation or fit failed*core_op*"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

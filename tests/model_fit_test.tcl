@@ -1,43 +1,13 @@
 # Model fit tests
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_fit.tcl]
 set cases [file join $root tests cases model]
-set passed 0
-set failed 0
 set pi [expr {acos(-1)}]
 
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-# a value within a relative tolerance
-proc near {name script expected tolerance} {
-    if {[catch {uplevel 1 $script} value]} {
-        report $name 0 "error: $value"
-    } else {
-        report $name [expr {abs($value - $expected) <= $tolerance*abs($expected)}] "got $value, expected $expected +- [expr {100*$tolerance}] %"
-    }
-}
-
-# an error whose message matches a pattern
-proc refuses {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        report $name [string match -nocase $pattern $message] "wrong error: $message"
-    } else {
-        report $name 0 "no error, returned $message"
-    }
-}
-
 # tables
-near "table reads rows" {lindex [fit::table [file join $cases good.data]] 2 1} 2.6e-7 1e-9
-near "table keeps the sign" {lindex [fit::table [file join $cases good.data]] 0 1} -2.6e-7 1e-9
+near_relative "table reads rows" {lindex [fit::table [file join $cases good.data]] 2 1} 2.6e-7 1e-9
+near_relative "table keeps the sign" {lindex [fit::table [file join $cases good.data]] 0 1} -2.6e-7 1e-9
 refuses "missing table" {fit::table [file join $cases absent.data]} "no table*"
 refuses "garbled table" {fit::table [file join $cases garbled.data]} "*not a number*"
 refuses "ragged table" {fit::table [file join $cases ragged.data]} "*a row of 1 values*"
@@ -45,23 +15,23 @@ refuses "table without rows" {fit::table [file join $cases empty.data]} "*has no
 refuses "table with nan" {fit::table [file join $cases nan.data]} "*not a number*"
 
 # SPICE numbers
-near "femtofarads" {fit::spice_number 8f} 8e-15 1e-12
-near "mega" {fit::spice_number 1.5meg} 1.5e6 1e-12
-near "milli is not mega" {fit::spice_number 2m} 2e-3 1e-12
-near "plain number" {fit::spice_number 60e-15} 60e-15 1e-12
+near_relative "femtofarads" {fit::spice_number 8f} 8e-15 1e-12
+near_relative "mega" {fit::spice_number 1.5meg} 1.5e6 1e-12
+near_relative "milli is not mega" {fit::spice_number 2m} 2e-3 1e-12
+near_relative "plain number" {fit::spice_number 60e-15} 60e-15 1e-12
 refuses "not a number" {fit::spice_number 8ff} "*not a SPICE number*"
 
 # interpolation and crossings
-near "interpolate between points" {fit::interpolate {0 1 2} {0 10 30} 1.5} 20 1e-12
+near_relative "interpolate between points" {fit::interpolate {0 1 2} {0 10 30} 1.5} 20 1e-12
 refuses "interpolate outside" {fit::interpolate {0 1 2} {0 10 30} 2.5} "*outside*"
-near "rising crossing" {fit::crossing {0 1 2} {0 10 30} 20} 1.5 1e-12
-near "falling crossing" {fit::crossing {0 1 2} {30 10 0} 20} 0.5 1e-12
+near_relative "rising crossing" {fit::crossing {0 1 2} {0 10 30} 20} 1.5 1e-12
+near_relative "falling crossing" {fit::crossing {0 1 2} {30 10 0} 20} 0.5 1e-12
 refuses "no crossing" {fit::crossing {0 1 2} {0 10 30} 40} "never reaches*"
 
 # current limits: L tanh(g x / L) with L = 5 uA, g = 20 uS, x = 0.4 V
 set response [expr {5e-6*tanh(20e-6*0.4/5e-6)}]
-near "limit found" {fit::limit 20e-6 0.4 $response} 5e-6 1e-6
-near "limit of a softer stage" {fit::limit 20e-6 0.4 [expr {2.5e-6*tanh(20e-6*0.4/2.5e-6)}]} 2.5e-6 1e-6
+near_relative "limit found" {fit::limit 20e-6 0.4 $response} 5e-6 1e-6
+near_relative "limit of a softer stage" {fit::limit 20e-6 0.4 [expr {2.5e-6*tanh(20e-6*0.4/2.5e-6)}]} 2.5e-6 1e-6
 refuses "no saturation" {fit::limit 20e-6 0.4 9e-6} "*no saturation*"
 refuses "wrong sign" {fit::limit 20e-6 0.4 -1e-6} "*positive*"
 
@@ -73,7 +43,7 @@ for {set k 0} {$k <= 120} {incr k} {
     lappend freqs $f
     lappend mags [expr {10.9/sqrt(1 + pow($f/6.7e6, 2))}]
 }
-near "pole" {fit::pole $freqs $mags} 6.7e6 0.01
+near_relative "pole" {fit::pole $freqs $mags} 6.7e6 0.01
 refuses "pole never reached" {fit::pole [lrange $freqs 0 40] [lrange $mags 0 40]} "never reaches*"
 refuses "pole of a zero magnitude" {fit::pole {1 2} {0 0}} "*positive*"
 
@@ -86,7 +56,7 @@ foreach f $freqs {
     lappend reals [expr {$w*$w*1.3e6*0.38e-12*0.38e-12/$d}]
     lappend imags [expr {$w*0.38e-12/$d}]
 }
-near "high-pass corner" {fit::corner $freqs $reals $imags} [expr {1.0/(2*$pi*1.3e6*0.38e-12)}] 0.01
+near_relative "high-pass corner" {fit::corner $freqs $reals $imags} [expr {1.0/(2*$pi*1.3e6*0.38e-12)}] 0.01
 
 # divider: FB/VOUT at 10 MHz with Cff = 0.24 pF across 224 kOhm, Cfb = 0.15 pF across 125 kOhm
 proc ratio {cff cfb rtop rbottom w} {
@@ -100,10 +70,10 @@ proc ratio {cff cfb rtop rbottom w} {
 }
 set w [expr {2*$pi*10e6}]
 lassign [ratio 0.24e-12 0.15e-12 224e3 125e3 $w] h_re h_im
-near "divider Cff" {lindex [fit::divider $h_re $h_im $w 224e3 125e3] 0} 0.24e-12 1e-6
-near "divider Cfb" {lindex [fit::divider $h_re $h_im $w 224e3 125e3] 1} 0.15e-12 1e-6
+near_relative "divider Cff" {lindex [fit::divider $h_re $h_im $w 224e3 125e3] 0} 0.24e-12 1e-6
+near_relative "divider Cfb" {lindex [fit::divider $h_re $h_im $w 224e3 125e3] 1} 0.15e-12 1e-6
 lassign [ratio 0.15e-12 0.24e-12 224e3 125e3 $w] h_re h_im
-near "divider, capacitors exchanged" {lindex [fit::divider $h_re $h_im $w 224e3 125e3] 0} 0.15e-12 1e-6
+near_relative "divider, capacitors exchanged" {lindex [fit::divider $h_re $h_im $w 224e3 125e3] 0} 0.15e-12 1e-6
 refuses "divider without a phase" {fit::divider 0.357 0 $w 224e3 125e3} "*complex ratio*"
 
 # high-pass of a step: e^-1 left after one time constant
@@ -113,8 +83,8 @@ for {set k 0} {$k <= 1000} {incr k} {
     lappend times [expr {$k*1e-9}]
     lappend values [expr {$k > 0 ? 0.3 : 0.0}]
 }
-near "high-pass after one tau" {lindex [fit::highpass $times $values 500e-9] 501} [expr {0.3*exp(-1)}] 1e-9
-near "high-pass at the step" {lindex [fit::highpass $times $values 500e-9] 1} 0.3 1e-9
+near_relative "high-pass after one tau" {lindex [fit::highpass $times $values 500e-9] 501} [expr {0.3*exp(-1)}] 1e-9
+near_relative "high-pass at the step" {lindex [fit::highpass $times $values 500e-9] 1} 0.3 1e-9
 
 # device law: recover a known law from two points and a slope
 set is 8.5e-3
@@ -123,10 +93,10 @@ set nut 0.058
 set i0 [fit::law $is $vt $nut 0.762]
 set gm0 [fit::law_gm $is $vt $nut 0.762]
 set i1 [fit::law $is $vt $nut 1.089]
-near "law's slope" {expr {([fit::law $is $vt $nut 0.7621] - [fit::law $is $vt $nut 0.7619])/0.0002}} $gm0 1e-5
-near "device is" {lindex [fit::device 0.762 $i0 $gm0 1.089 $i1] 0} $is 1e-3
-near "device vt" {lindex [fit::device 0.762 $i0 $gm0 1.089 $i1] 1} $vt 1e-4
-near "device nut" {lindex [fit::device 0.762 $i0 $gm0 1.089 $i1] 2} $nut 1e-3
+near_relative "law's slope" {expr {([fit::law $is $vt $nut 0.7621] - [fit::law $is $vt $nut 0.7619])/0.0002}} $gm0 1e-5
+near_relative "device is" {lindex [fit::device 0.762 $i0 $gm0 1.089 $i1] 0} $is 1e-3
+near_relative "device vt" {lindex [fit::device 0.762 $i0 $gm0 1.089 $i1] 1} $vt 1e-4
+near_relative "device nut" {lindex [fit::device 0.762 $i0 $gm0 1.089 $i1] 2} $nut 1e-3
 refuses "device falling" {fit::device 0.762 $i0 $gm0 1.089 [expr {0.5*$i0}]} "*above the first*"
 refuses "device beyond exponential" {fit::device 0.762 $i0 $gm0 1.089 [expr {$i0*exp($gm0*0.327/$i0)*2}]} "*outside*"
 refuses "device below square law" {fit::device 0.762 $i0 $gm0 1.089 [expr {$i0*1.01}]} "*outside*"
@@ -139,8 +109,7 @@ set rest [fit::law $is $vt $nut 0.985]
 set gm0 [fit::law_gm $is $vt $nut 0.985]
 set rise1 [expr {[fit::law $is $vt $nut 1.185] - $rest}]
 set rise2 [expr {[fit::law $is $vt $nut 1.385] - $rest}]
-near "rest current" {lindex [fit::device_rise 0.985 $gm0 1.185 $rise1 1.385 $rise2] 3} $rest 0.05
+near_relative "rest current" {lindex [fit::device_rise 0.985 $gm0 1.185 $rise1 1.385 $rise2] 3} $rest 0.05
 refuses "rises out of order" {fit::device_rise 0.985 $gm0 1.185 $rise2 1.385 $rise1} "*rising currents*"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
