@@ -22,7 +22,7 @@ Xdut vin 0 vout vref clk en pgood tahr_ldo
 * resolve the logic cells' inner nodes
 * Their charge is below the default chgtol, so trapezoidal steps of 1 ns or
 * more skip or double counter edges; gear with a charge tolerance of 0.1 fC
-* counts right at steps of up to 5 ns, in a third of the time of fixed 0.2 ns.
+* counts right at steps of up to 5 ns.
 .option method=gear chgtol=1e-16
 
 * no load
