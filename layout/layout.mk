@@ -16,7 +16,7 @@ $(LAYOUT_CELLS:%=layout-%): layout-%: $(LAYOUT_BUILD)/%.gds
 # Draw a cell with its script
 # Magic can exit 0 after a failed script, so the GDS is removed first and
 # must exist afterwards.
-$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/layout.mk
+$(LAYOUT_BUILD)/%.gds: layout/%.tcl layout/primitives.tcl layout/layout.mk
 	@mkdir -p $(@D)
 	@rm -f $@
 	@echo "layout: magic $<"

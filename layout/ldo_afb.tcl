@@ -71,62 +71,7 @@ set row_clearance 1.2
 set cap_clearance 1.6
 set riser_pitch 0.8
 
-# Helpers
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Draw a via centred on x y; stretch n or e lengthens both metals that way
-proc via {level x y {stretch ""}} {
-    set size [dict get {1 0.26 2 0.28 3 0.32} $level]
-    set half [expr {$size / 2.0}]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    if {$level == 1 && $stretch ne ""} {
-        paint via1
-        set sides [dict get {n {n s} e {e w}} $stretch]
-        foreach side $sides {
-            box grow $side 0.05um
-        }
-        paint m1
-        paint m2
-    } else {
-        sky130::via${level}_draw
-    }
-}
-
-# Generate a kit device
-proc generate {type params} {
-    magic::gencell_makecell sky130::$type {*}$params
-}
-
-# Place a generated cell with its origin at x y
-proc place {inst gencell x y {orientation 0}} {
-    box values 0 0 0 0
-    getcell $gencell $orientation child 0 0 parent [um $x] [um $y]
-    identify $inst
-}
-
-# Ring centre line of a generated cell, relative to its origin
-proc ring_box {gencell} {
-    lmap value [cellname list property $gencell FIXED_BBOX] {magic::i2u $value}
-}
+source layout/primitives.tcl
 
 # Place a row of MOS devices from x, ring bottoms on bottom
 # Returns the pins (x y net kind, kind being sd, gate, low or ring), the
@@ -138,8 +83,7 @@ proc mos_row {row bottom x gap ring_net} {
     foreach {inst type params nets} $row {
         set params [dict merge {viagb 100} $params]
         set gencell [generate $type $params]
-        set full [dict merge {nf 1} $params]
-        dict with full {}
+        set w [dict get $params w]
         lassign [ring_box $gencell] rx1 ry1 rx2 ry2
         set cx [expr {$x - $rx1}]
         set y [expr {$bottom - $ry1}]
@@ -147,27 +91,16 @@ proc mos_row {row bottom x gap ring_net} {
         set x [expr {$cx + $rx2 + $gap}]
         set top [expr {max($top, $y + $ry2)}]
 
-        # Pins follow the kit generator: contact strips beside each finger,
-        # gate contacts above and below it.
-        set pitch [expr {$l + 0.86}]
-        set strip [expr {$l / 2.0 + 0.145}]
-        set above [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
-        for {set finger 0} {$finger < $nf} {incr finger} {
-            set fx [expr {$cx + ($finger - ($nf - 1) / 2.0) * $pitch}]
-            lassign [lrange $nets [expr {3 * $finger}] [expr {3 * $finger + 2}]] \
-                left right gate
+        # Pins on the strips and both gate contacts, each contact with a pad
+        foreach finger [mos_fingers $type $params $cx $y $nets] {
+            lassign $finger fx left_x right_x gate_y below finger_nets
+            lassign $finger_nets left right gate
             set reach [expr {max(0, $w / 2.0 - 0.2)}]
-            lappend pins [list [expr {$fx - $strip}] $y $left sd $inst $reach]
-            lappend pins [list [expr {$fx + $strip}] $y $right sd $inst $reach]
-            lappend pins [list $fx [expr {$y + $w / 2.0 + $above}] $gate gate $inst]
-
-            # A gate contact's pad is under the minimum metal1 area at short
-            # L, so both get the size of a via's pad.
-            set below [expr {$y - $w / 2.0 - $above}]
-            foreach pad_y [list $below [expr {$y + $w / 2.0 + $above}]] {
-                rect m1 [expr {$fx - 0.18}] [expr {$pad_y - 0.13}] \
-                    [expr {$fx + 0.18}] [expr {$pad_y + 0.13}]
-            }
+            lappend pins [list $left_x $y $left sd $inst $reach]
+            lappend pins [list $right_x $y $right sd $inst $reach]
+            lappend pins [list $fx $gate_y $gate gate $inst]
+            pad $fx $below
+            pad $fx $gate_y
             lappend pins [list $fx $below $gate low $inst]
         }
         lappend pins [list [expr {$cx + $rx1}] [expr {$y + $ry1}] $ring_net ring $inst]
@@ -182,39 +115,12 @@ proc mos_row {row bottom x gap ring_net} {
 }
 
 # Place XRV from its ring's left edge x1 and bottom y1
-# Segments are joined alternately at the top and the bottom, so that an even
-# count puts both ends at the bottom. Returns the pins and the ring's right
-# end and top.
-proc resistor {x1 y1 params} {
-    dict with params {}
-    if {$segments % 2} {
-        error "an even number of segments keeps both ends at the bottom"
-    }
-    set length [expr {double($l) / $segments}]
-    set gencell [generate sky130_fd_pr__res_high_po_0p35 \
-        [list l $length nx $segments guard 1 viagb 100]]
-    lassign [ring_box $gencell] rx1 ry1 rx2 ry2
-    set x [expr {$x1 - $rx1}]
-    set y [expr {$y1 - $ry1}]
-    place XRV $gencell $x $y
-
-    # Join the segments; pitch and end contact centre follow the kit generator
-    set pitch 0.83
-    set end [expr {$length / 2.0 + 0.9975}]
-    set first [expr {$x - ($segments - 1) / 2.0 * $pitch}]
-    for {set column 0} {$column < $segments - 1} {incr column} {
-        set column_x [expr {$first + $column * $pitch}]
-        set side [expr {$column % 2 ? -1 : 1}]
-        hwire m1 [expr {$y + $side * $end}] [expr {$column_x - 0.125}] \
-            [expr {$column_x + $pitch + 0.125}] 0.3
-    }
-    set last [expr {$first + ($segments - 1) * $pitch}]
-
-    set pins [list \
-        [list $first [expr {$y - $end}] XS sd XRV 0] \
-        [list $last [expr {$y - $end}] X sd XRV 0] \
-        [list [expr {$x + $rx1}] [expr {$y + $ry1}] VSS ring XRV]]
-    return [list $pins [expr {$x + $rx2}] [expr {$y + $ry2}]]
+# Returns the pins and the ring's right end and top.
+proc divider {x1 y1 params} {
+    lassign [resistor XRV $x1 $y1 $params] xs x ring right top
+    set pins [list [list {*}$xs XS sd XRV 0] [list {*}$x X sd XRV 0] \
+        [list {*}$ring VSS ring XRV]]
+    return [list $pins $right $top]
 }
 
 # Lay out the tracks of each channel from y
@@ -296,7 +202,7 @@ route $nmos_pins {sd low gate mid ring low up mid} n
 puts "ldo_afb: PMOS band"
 set band [expr {$mid_top + $row_clearance}]
 lassign [mos_row $pmos_row $band $block_x $ring_gap VIN] pmos_pins right pmos_top
-lassign [resistor [expr {$right + $well_gap}] $band $resistor] \
+lassign [divider [expr {$right + $well_gap}] $band $resistor] \
     res_pins right res_top
 set pair_left [expr {$right + $well_gap}]
 lassign [mos_row $pair_row $band $pair_left $ring_gap SC] pair_pins pair_right pair_top
@@ -422,25 +328,12 @@ dict for {name nets} $track {
 # Without a label, an extraction that skips LVS names X by its position.
 foreach net {X XS} {
     lassign [dict get $track_start $net] x y
-    box values [um $x] [um [expr {$y - 0.1}]] [um [expr {$x + 0.3}]] [um [expr {$y + 0.1}]]
-    label $net e metal3
+    label_net $net $x [expr {$x + 0.3}] $y
 }
 
 # Label the ports on metal3 at the right edge
-set index 1
-foreach net $ports {
-    set y [dict get $port_y $net]
-    box values [um [expr {$edge - 0.3}]] [um [expr {$y - 0.1}]] [um $edge] [um [expr {$y + 0.1}]]
-    label $net e metal3
-    port make $index
-    incr index
-}
+label_ports $ports $port_y $edge
 
 # Write the layout
-select top cell
-lassign [select bbox] x1 y1 x2 y2
-puts [format "ldo_afb: %.2f x %.2f um" [magic::i2u [expr {$x2 - $x1}]] \
-    [magic::i2u [expr {$y2 - $y1}]]]
-gds write $out/$cell.gds
-puts "ldo_afb: wrote $out/$cell.gds"
+write_cell $cell $out
 quit -noprompt

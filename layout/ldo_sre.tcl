@@ -47,60 +47,7 @@ set row_clearance 1.2
 set cap_clearance 1.6
 set riser_pitch 0.8
 
-# Helpers
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Draw a via centred on x y; vertical=1 stretches both metals along y
-proc via {level x y {vertical 0}} {
-    set size [dict get {1 0.26 2 0.28 3 0.32} $level]
-    set half [expr {$size / 2.0}]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
-        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    if {$level == 1 && $vertical} {
-        paint via1
-        box grow n 0.05um
-        box grow s 0.05um
-        paint m1
-        paint m2
-    } else {
-        sky130::via${level}_draw
-    }
-}
-
-# Generate a kit device
-proc generate {type params} {
-    magic::gencell_makecell sky130::$type {*}$params
-}
-
-# Place a generated cell with its origin at x y
-proc place {inst gencell x y} {
-    box values 0 0 0 0
-    getcell $gencell child 0 0 parent [um $x] [um $y]
-    identify $inst
-}
-
-# Ring centre line of a generated cell, relative to its origin
-proc ring_box {gencell} {
-    lmap value [cellname list property $gencell FIXED_BBOX] {magic::i2u $value}
-}
+source layout/primitives.tcl
 
 # Place a row of MOS devices from x, ring bottoms at or above bottom
 # Returns the pins (x y net kind, kind being sd, gate or ring), the row's
@@ -117,73 +64,23 @@ proc mos_row {row bottom x gap ring_net} {
     set pins {}
     foreach {inst type params nets} $row {
         set gencell [dict get $cells $inst]
-        set full [dict merge {nf 1} $params]
-        dict with full {}
         lassign [ring_box $gencell] rx1 ry1 rx2 ry2
         set cx [expr {$x - $rx1}]
         place $inst $gencell $cx $y
         set x [expr {$cx + $rx2 + $gap}]
 
-        # Pins follow the kit generator: contact strips beside each finger,
-        # gate contact above it, fingers on separate diffusions.
-        set pitch [expr {$l + 0.86}]
-        set strip [expr {$l / 2.0 + 0.145}]
-        set above [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
-        for {set finger 0} {$finger < $nf} {incr finger} {
-            set fx [expr {$cx + ($finger - ($nf - 1) / 2.0) * $pitch}]
-            lassign [lrange $nets [expr {3 * $finger}] [expr {3 * $finger + 2}]] \
-                left right gate
-            lappend pins [list [expr {$fx - $strip}] $y $left sd]
-            lappend pins [list [expr {$fx + $strip}] $y $right sd]
-            lappend pins [list $fx [expr {$y + $w / 2.0 + $above}] $gate gate]
-
-            # The lower gate contact is unused; its pad is under the minimum
-            # metal1 area at short L, so it gets the size of a via's pad.
-            set below [expr {$y - $w / 2.0 - $above}]
-            rect m1 [expr {$fx - 0.18}] [expr {$below - 0.13}] \
-                [expr {$fx + 0.18}] [expr {$below + 0.13}]
+        # Pins on the strips and the upper gate contact; the lower one gets a pad
+        foreach finger [mos_fingers $type $params $cx $y $nets] {
+            lassign $finger fx left_x right_x top below finger_nets
+            lassign $finger_nets left right gate
+            lappend pins [list $left_x $y $left sd]
+            lappend pins [list $right_x $y $right sd]
+            lappend pins [list $fx $top $gate gate]
+            pad $fx $below
         }
         lappend pins [list [expr {$cx + $rx1}] [expr {$y + $ry1}] $ring_net ring]
     }
     return [list $pins $x $y $half]
-}
-
-# Generate a poly resistor as segments side by side
-proc resistor_cell {params} {
-    dict with params {}
-    if {$segments % 2} {
-        error "an even number of segments keeps both ends at the bottom"
-    }
-    generate sky130_fd_pr__res_high_po_0p35 \
-        [list l [expr {double($l) / $segments}] nx $segments guard 1 viagb 100]
-}
-
-# Place a resistor from its ring's left edge x1 and bottom y1, segments in
-# series; return both ends, the ring corner and the ring's right and top
-proc resistor {inst x1 y1 params} {
-    dict with params {}
-    set length [expr {double($l) / $segments}]
-    set gencell [resistor_cell $params]
-    lassign [ring_box $gencell] rx1 ry1 rx2 ry2
-    set x [expr {$x1 - $rx1}]
-    set y [expr {$y1 - $ry1}]
-    place $inst $gencell $x $y
-
-    # join the segments, alternately at the top and the bottom
-    # Segment pitch and end contact centre follow the kit generator.
-    set pitch 0.83
-    set end [expr {$length / 2.0 + 0.9975}]
-    for {set column 0} {$column < $segments - 1} {incr column} {
-        set column_x [expr {$x + ($column - ($segments - 1) / 2.0) * $pitch}]
-        set side [expr {$column % 2 ? -1 : 1}]
-        hwire m1 [expr {$y + $side * $end}] [expr {$column_x - 0.125}] \
-            [expr {$column_x + $pitch + 0.125}] 0.3
-    }
-    set first [expr {$x - ($segments - 1) / 2.0 * $pitch}]
-    set last [expr {$x + ($segments - 1) / 2.0 * $pitch}]
-    return [list [list $first [expr {$y - $end}]] [list $last [expr {$y - $end}]] \
-        [list [expr {$x + $rx1}] [expr {$y + $ry1}]] [expr {$x + $rx2}] \
-        [expr {$y + $ry2}]]
 }
 
 # Lay out the tracks of each channel from y
@@ -200,7 +97,7 @@ proc channel {name y} {
 proc stub {channel x y net kind} {
     global track landing
     set target [dict get $track $channel $net y]
-    via 1 $x $y [expr {$kind eq "sd"}]
+    via 1 $x $y [expr {$kind eq "sd" ? "n" : ""}]
     vwire m2 $x $y $target 0.28
     via 2 $x $target
     dict lappend landing "$channel $net" $x
@@ -317,20 +214,8 @@ dict for {name nets} $track {
 dict set port_y VOUT $ca_y
 
 # Label the ports on metal3 at the right edge
-set index 1
-foreach net $ports {
-    set y [dict get $port_y $net]
-    box values [um [expr {$edge - 0.3}]] [um [expr {$y - 0.1}]] [um $edge] [um [expr {$y + 0.1}]]
-    label $net e metal3
-    port make $index
-    incr index
-}
+label_ports $ports $port_y $edge
 
 # Write the layout
-select top cell
-lassign [select bbox] x1 y1 x2 y2
-puts [format "ldo_sre: %.2f x %.2f um" [magic::i2u [expr {$x2 - $x1}]] \
-    [magic::i2u [expr {$y2 - $y1}]]]
-gds write $out/$cell.gds
-puts "ldo_sre: wrote $out/$cell.gds"
+write_cell $cell $out
 quit -noprompt
