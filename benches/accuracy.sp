@@ -1,6 +1,4 @@
 tahr_ldo output accuracy before trim
-* ldo_core at {vdd} with 1 mA load, loops closed: the output's error from
-* 1.4 V at the operating point, one value a mismatch sample (vout_err_pct).
 .include spice/ldo_core.spice
 
 Vin vin 0 {vdd}

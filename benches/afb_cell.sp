@@ -1,8 +1,4 @@
 ldo_afb cell alone: gain Av from SNSI to X at 10 kHz
-* ldo_afb at {vdd}, enabled, 1 uA from a kit NMOS sink on IB. VREF sits at
-* 0.5 V and SNSI at 0.5 V with an AC drive of 1, both through 10 kOhm. N1 is
-* held at VIN - 0.95 V through 1 GOhm with 0.1 pF to ground, so that it is
-* free at 10 kHz. VOUT is held at 1.4 V. av is |v(X) / v(SNSI)| at 10 kHz.
 
 Vin vin 0 {vdd}
 

@@ -1,11 +1,4 @@
 tahr_ldo feedback amplifier pole against the inner loop
-* ldo_core at {vdd}, {iload} and {cload} (10 mA and 10 pF unless given), broken
-* as in the loop bench: the active-feedback loop at SNS/SNSI, the main loop held
-* open at its operating point. A fine .ac gives Av (SNSI to X) at 1 kHz, its
-* -3 dB frequency (av_pole_hz), the inner loop's unity crossing by double
-* injection (fc_inner_hz) and their ratio. ngspice's .pz is not used: at tt,
-* 1.65 V, 10 mA, 10 pF with both loops closed it returned 484 of 603 poles in the
-* right half plane, where the step bench's transient settles.
 .include spice/ldo_core.spice
 
 .param iload=10m cload=10p
@@ -34,6 +27,9 @@ let regulating = abs(vout_op - 1.4) lt 0.07
 set regulating = "$&regulating"
 
 * voltage injection, then current injection, 200 points a decade
+* Av's pole is read from .ac, not .pz: at tt, 1.65 V, 10 mA, 10 pF with both
+* loops closed .pz put 484 of 603 poles in the right half plane, where the step
+* bench settles.
 ac dec 200 1k 10g
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1

@@ -1,9 +1,4 @@
 ldo_erramp cell alone: DC gain from INP to N1 and systematic offset
-* ldo_erramp at {vdd}, enabled, 1 uA from kit NMOS sinks on IB_EA and IB_CS.
-* INN sits at 0.5 V through 10 kOhm. A slow servo moves INP until VG rests at
-* {vdd} - 0.8 V, where the pass device holds it in the regulator, so that both
-* high-impedance nodes are at a real operating point. VG carries 2 pF and N1
-* 0.15 pF. gain_db is v(n1)/v(inp) at 10 Hz, offset_mv is INP - INN at rest.
 
 Vin vin 0 {vdd}
 

@@ -1,10 +1,4 @@
 tahr_ldo function: wake at no load, then load ramps
-* The whole macro, its sequencer in d_cosim, wakes from EN at no load into
-* 100 pF; after PGOOD the load ramps 0 -> 10 mA in 50 us, holds for 50 us, and
-* ramps back to 0 in 50 us. Prints the worst error of VOUT from 1.4 V from
-* PGOOD on (vout_err_pct) and the highest VOUT from EN to PGOOD (vout_peak_v);
-* without PGOOD there is no figure. plot=1 writes the waveforms into the run
-* folder.
 .include spice/tahr_ldo.spice
 .include spice/ldo_core.spice
 .include spice/ldo_seq_cosim.spice

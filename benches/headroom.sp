@@ -1,7 +1,4 @@
 tahr_ldo headroom at full load
-* ldo_core at {vdd} and 10 mA, loops closed: Vds - Vdsat of every device that
-* must stay saturated, at the operating point (run it with --schematic, which
-* keeps device names; the record is at ss_cold, 1.65 V, design review R6).
 .include spice/ldo_core.spice
 
 Vin vin 0 {vdd}
@@ -11,6 +8,7 @@ Xdut vin 0 vout vref vin vin vin fb fb sns sns ldo_core
 Cload vout 0 100p
 Iload vout 0 10m
 
+* Run with --schematic: the extracted cells lose the device names read here.
 .control
 op
 let vout_op = v(vout)

@@ -1,8 +1,4 @@
 tahr_ldo quiescent current
-* The whole macro with its gate-level sequencer at {vdd}, woken by EN, no
-* load (100 pF), clock running: the VIN current averaged over 28-32 us, after
-* PGOOD (iq_ua). No PGOOD, a PGOOD off its count, or VOUT outside 1.4 V +-2%,
-* gives no figure.
 .include spice/tahr_ldo.spice
 .include spice/ldo_core.spice
 .include build/seq/ldo_seq_gl.spice

@@ -1,10 +1,4 @@
 tahr_ldo quiescent current by block
-* ldo_core at {vdd}, no load (100 pF), each leaf cell on a supply of its own and
-* each cell's VOUT pin through an ammeter; the enables rise in the sequencer's
-* order. Currents are averaged over 40-50 us, after the wake. A cell's figure is
-* what it draws from VIN and VOUT, so the pass cell's is its VIN current less
-* what Mp delivers (the divider, at rest) and the feedback cell's includes its
-* gm4 return. No regulation gives no figure.
 .include build/records/ldo_core_split.spice
 
 * supplies: one for each cell, one for ldo_core's own VIN and the enables
@@ -55,6 +49,8 @@ meas tran pass_out avg i(vout_pass) from=40u to=50u
 echo "vout_idle_v = $&vout_idle"
 
 * each block's share; source currents are negative into the circuit
+* A cell's share is what it draws from VIN and VOUT, so the pass cell's leaves
+* out what Mp delivers to VOUT.
 if abs(vout_idle - 1.4) gt 0.028
   echo "iq_blocks: VOUT is not regulated in the window; no figure"
 else

@@ -1,7 +1,4 @@
 tahr_ldo load regulation
-* ldo_core at {vdd}, loops closed: VOUT at 10 mA against 0 mA, by a DC sweep
-* of the load. Prints dvout_pct; fails when the unloaded output is not near
-* 1.4 V (a start-up that missed its state).
 .include spice/ldo_core.spice
 
 Vin vin 0 {vdd}

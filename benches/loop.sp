@@ -1,10 +1,4 @@
 tahr_ldo loop gain by double injection
-* Main loop broken at FB/FBI with the active-feedback loop closed; the
-* active-feedback loop broken at SNS/SNSI in a second copy whose main loop is
-* open, FBI held at its operating point. {iload}, {cload}, {vdd}; the margins
-* come from benches/margin.tcl, which fails without a main-loop unity
-* crossing or with VOUT away from 1.4 V at the operating point. Also prints
-* the feedback amplifier's output level X and its signed gain at 1 kHz.
 .include spice/ldo_core.spice
 
 * extra capacitance on N1 for the wire-load record (cn1_extra, none unless given),

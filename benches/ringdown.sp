@@ -1,8 +1,4 @@
 tahr_ldo no-load ring-down
-* ldo_core at {vdd} with no load but the divider, 10 pF and 100 pF in two
-* copies: a 50 uA load pulse of 2 us, then the ring-down after its end. Prints
-* the first overshoot and the peak-to-peak swing 5-10 us after the pulse
-* (design review R1: the light-load pole pair and the sign of gm4).
 .include spice/ldo_core.spice
 
 Vin vin 0 {vdd}

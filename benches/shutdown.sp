@@ -1,7 +1,4 @@
 tahr_ldo shutdown current
-* The whole macro with its gate-level sequencer at {vdd}, EN low: the VIN
-* current averaged over 3-9 us with the clock running (ishdn_ua), and over
-* 11-16 us after the clock has stopped low at 9.2 us, with VOUT in sleep.
 .include spice/tahr_ldo.spice
 .include spice/ldo_core.spice
 .include build/seq/ldo_seq_gl.spice

@@ -1,9 +1,4 @@
 ldo_sre cell alone: current into VG at rest and after drops of VOUT
-* ldo_sre at {vdd}, enabled, 1 uA from a kit NMOS sink on IB. VG carries 2 pF
-* and 20 kOhm to VIN, through a 0 V sense source. VOUT is held at 1.4 V
-* through 10 Ohm, falls by 100 mV in 1 us at 20 us, and by 400 mV more in
-* 1 us at 30 us. rest_na is the current into VG averaged over 15-20 us,
-* pulldown_na its peak over 20-30 us, pulldown_500mv_ua its peak over 30-40 us.
 
 Vin vin 0 {vdd}
 

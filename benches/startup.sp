@@ -1,7 +1,4 @@
-* startup: beta-multiplier start-up time
-* Time from the bias enable crossing VIN/2 to the reference current (one output sink's)
-* settling for good within 10% of its final value, starting from the zero-current state.
-* Each output sink is loaded by a PMOS diode to VIN as in its consumer; supply {vdd}.
+ldo_bias start-up time
 
 .include spice/ldo_bias.spice
 

@@ -1,7 +1,4 @@
 tahr_ldo load step
-* ldo_core at {vdd}, 0.1 -> 10 -> 0.1 mA with 1 us edges, into 100 pF (undershoot_mv,
-* overshoot_mv) and into 10 pF. Either copy ringing after an edge, or still moving at
-* the end of a hold, gives no figure. plot=1 writes the waveforms into the run folder.
 .include spice/ldo_core.spice
 
 .param plot=0

@@ -1,10 +1,4 @@
 tahr_ldo wake time at 1 mA
-* The whole macro, its sequencer in d_cosim, wakes from EN into 100 pF and
-* {rload} (1.4 kOhm, 1 mA at 1.4 V, unless given) at {vdd}. t_settle_us runs
-* from EN to the last time VOUT is outside 1.4 V +-2%; pgood_margin_us from
-* that instant to PGOOD; vout_peak_v is the highest VOUT from EN to the end of
-* the run. VOUT outside that band at or after PGOOD gives no t_settle_us, and
-* no PGOOD gives neither. plot=1 writes the waveforms into the run folder.
 .include spice/tahr_ldo.spice
 .include spice/ldo_core.spice
 .include spice/ldo_seq_cosim.spice
