@@ -113,10 +113,19 @@ and fails when a run fails.
 
 ### Crossings
 
-`make crossings` ran on 2026-12-23 on the repaired loop, with every leaf cell
-from its schematic (records/ldo_records.toml lists no layouts), the loop bench
-over the loads and capacitors of the pm row and the step bench at both supply
-ends where the corner leaves the supply free. Every run gave its figures.
+`make crossings` runs the loop bench over the loads and capacitors of the pm
+row and the step bench at both supply ends where the corner leaves the supply
+free. records/ldo_records.toml lists the same layouts as signoff/ldo.toml, so
+ldo_erramp, ldo_afb and ldo_sre are simulated from their extracted layouts and
+ldo_bias and ldo_pass from their schematics. The target builds the layouts
+first. A single loop run on the extracted cells (ff_cold, 1.65 V, 0 mA,
+100 pF) gave pm 51.4 deg, gm 11.1 dB and pm_afb 61.1 deg, where the schematic
+run below has 48.0 deg for pm at the same point.
+
+The table below is the schematic run of 2026-12-23, made on the repaired loop
+before the records listed the layouts, with every leaf cell from its
+schematic. Every run gave its figures. It stands until the crossings are run
+again on the extracted cells.
 
 | corner | process, supply, temperature, passives | least pm_deg | least gm_db | least pm_afb_deg | worst undershoot, overshoot (100 pF) |
 |---|---|---|---|---|---|
