@@ -11,17 +11,6 @@ SEQ_FLOW    := build/seq_flow
 SEQ_ROUTED  := $(SEQ_FLOW)/results/sky130hd/ldo_seq/base/6_final.v
 SEQ_FLOW_INPUTS := $(SEQ_RTL) flow/config.mk flow/ldo_seq.sdc flow/seq_flow.tcl flow/seq_final.tcl
 
-# Port cells of the gate-level subcircuit, the same as in the d_cosim view
-# CLK enters through an AND with the buffered EN, so no cell switches from
-# VIN in sleep.
-SEQ_BUFFERS := \
-	-input  'EN en sky130_fd_sc_hd__buf_2' \
-	-input  'CLK clk sky130_fd_sc_hd__and2_1 A=en' \
-	-output 'BIAS_EN bias_en sky130_fd_sc_hd__buf_2' \
-	-output 'AMP_EN amp_en sky130_fd_sc_hd__buf_2' \
-	-output 'PASS_EN pass_en sky130_fd_sc_hd__buf_2' \
-	-output 'PGOOD pgood sky130_fd_sc_hd__buf_2'
-
 .PHONY: seq seq-flow test-seq-netlist test-seq-reset test-seq-flow
 
 seq: $(SEQ_BUILD)/ldo_seq.vvp $(SEQ_BUILD)/ldo_seq_gl.spice
@@ -38,11 +27,11 @@ $(SEQ_ROUTED): $(SEQ_FLOW_INPUTS)
 	tclsh flow/seq_flow.tcl $(SEQ_FLOW)
 
 # Write the gate-level subcircuit from the routed netlist
-$(SEQ_BUILD)/ldo_seq_gl.spice: $(SEQ_ROUTED) flow/seq_netlist.tcl rtl/seq.mk
+# flow/ldo_seq_wrap.v adds the port cells, the same as in the d_cosim view.
+$(SEQ_BUILD)/ldo_seq_gl.spice: $(SEQ_ROUTED) flow/ldo_seq_wrap.v flow/seq_netlist.tcl rtl/seq.mk
 	@mkdir -p $(@D)
-	tclsh flow/seq_netlist.tcl -verilog $< -library $(SEQ_LIBRARY) \
-		-module ldo_seq -subckt ldo_seq_wrap -power VIN -ground VSS \
-		$(SEQ_BUFFERS) -o $@
+	tclsh flow/seq_netlist.tcl -verilog $< -wrapper flow/ldo_seq_wrap.v -library $(SEQ_LIBRARY) \
+		-top ldo_seq_wrap -power VIN -ground VSS -o $@
 
 # Test the scripts on their own small cases
 test-seq-netlist:

@@ -1,56 +1,62 @@
 # Netlist writer test
-# Run from the project root: tclsh tests/seq_netlist_test.tcl
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 set cases tests/cases/seq_netlist
 set work build/seq/test
 file mkdir $work
 
-set common [list -library $cases/cells.spice -module small -subckt small_wrap \
-    -power VDD -ground GND -input {EN en lib__buf} -input {CLK clk lib__and2 A=en} \
-    -output {OUT out lib__buf}]
+set common [list -wrapper $cases/wrap.v -library $cases/cells.spice -top small_wrap \
+    -power VDD -ground GND]
 
-# Each case: name, netlist, expected outcome and, for a pass, the known answer
-set tests {
-    good         good.v         pass good.expected.spice
-    physical     physical.v     pass physical.expected.spice
-    no_devices   no_devices.v   fail {}
-    garbled      garbled.v      fail {}
-    unknown_cell unknown_cell.v fail {}
-    open_input   open_input.v   fail {}
-    collision    collision.v    fail {}
-}
-
-set passed 0
-set failed 0
-foreach {name netlist outcome expected} $tests {
+# Run the writer on one netlist; return its output file
+proc write_netlist {name netlist {options ""}} {
+    global common work
     set output $work/$name.spice
     file delete $output
-    set status [catch {exec tclsh flow/seq_netlist.tcl -verilog $cases/$netlist {*}$common \
-        -o $output 2>@1} message]
-
-    # Compare with the expected outcome
-    if {$outcome eq "fail"} {
-        if {$status && ![file exists $output]} {
-            set verdict passed
-            set reason "rejected: [lindex [split [string trim $message] \n] 0]"
-        } else {
-            set verdict failed
-            set reason "accepted a netlist that must be rejected"
-        }
-    } elseif {$status} {
-        set verdict failed
-        set reason "rejected: [string trim $message]"
-    } elseif {[read_text $output] ne [read_text $cases/$expected]} {
-        set verdict failed
-        set reason "differs from $expected"
-    } else {
-        set verdict passed
-        set reason "matches $expected"
+    if {$options eq ""} {
+        set options [concat [list -verilog $netlist] $common]
     }
-    incr $verdict
-    puts "seq_netlist $name: $verdict ($reason)"
+    exec tclsh flow/seq_netlist.tcl {*}$options -o $output 2>@1
+    if {![file exists $output]} {
+        error "no output written"
+    }
+    return $output
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+# Circuit lines of a netlist, without the comments that name the tool version
+proc circuit {path} {
+    join [lsearch -all -inline -not [split [read_text $path] \n] {\**}] \n
+}
+
+# Check known answers
+foreach name {good physical} {
+    equal "$name: known answer" {
+        circuit [write_netlist $name $cases/$name.v]
+    } [circuit $cases/$name.expected.spice]
+}
+
+# Check that bad netlists are refused and leave no output
+foreach {name pattern} {
+    garbled      "*syntax error*"
+    unknown_cell "*lib__mux2*not part of the design*"
+    no_devices   "*lib__empty*not part of the design*"
+    open_input   "*input D of * is not connected*"
+    empty_output "*output SUM of * is tied to GND*"
+    collision    "*differ only in case*"
+} {
+    refuses "$name: refused" {write_netlist $name $cases/$name.v} $pattern
+    equal "$name: no output" {file exists $work/$name.spice} 0
+}
+
+# Check that missing inputs are refused
+refuses "missing netlist: refused" {write_netlist missing $cases/absent.v} "*can't read*absent.v*"
+refuses "missing library: refused" {
+    write_netlist missing_library "" [list -verilog $cases/good.v -wrapper $cases/wrap.v \
+        -library $cases/absent.spice -top small_wrap -power VDD -ground GND]
+} "*can't read*absent.spice*"
+refuses "missing option: refused" {
+    write_netlist missing_option "" [list -verilog $cases/good.v -wrapper $cases/wrap.v \
+        -library $cases/cells.spice -power VDD -ground GND]
+} "*missing option -top*"
+
+finish

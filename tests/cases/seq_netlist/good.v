@@ -16,10 +16,10 @@ module small(clk, en, out);
     .CLK(clk)
   );
   lib__dff second (.D(state[1]), .CLK(clk), .RESET_B(en), .Q(state[0]));
+  // SUM left out, as OpenROAD writes an unused output
   lib__half_adder \adder.cell  (
     .B(state[0]),
     .A(state[1]),
-    .SUM(),
     .COUT(\carry.q )
   );
   assign out = \carry.q ;

@@ -237,7 +237,7 @@ about a minute.
 |---|---|
 | spice/ | leaf cells (ldo_bias, ldo_erramp, ldo_afb, ldo_sre, ldo_pass), ldo_core, tahr_ldo, the d_cosim view of the sequencer |
 | rtl/ | the sequencer (SystemVerilog) and its make rules |
-| flow/ | the sequencer's OpenROAD flow (config.mk, SDC, run script, corner report) and the Tcl writer of its gate-level SPICE netlist |
+| flow/ | the sequencer's OpenROAD flow (config.mk, SDC, run script, corner report), the wrapper with its port cells (ldo_seq_wrap.v) and the script that writes the gate-level SPICE netlist through Yosys's write_spice |
 | benches/ | ngspice decks, one a bench, the loop-margin and loop-gain scripts, the plot and sweep scripts, the supply splitter, the sequencer bench with its checks, and the model bench with its fits, block decks (benches/model/) and records |
 | signoff/ | ldo.toml, the locked limits, the pending list |
 | records/ | the configuration of the records outside CI |
