@@ -27,18 +27,37 @@ power-good.
 
 ## Results
 
-The [datasheet](doc/datasheet.md) holds the electrical table: every row of the
-specification with its limit, worst figure, corner, run and source, from one
-full `signoff run signoff/ldo.toml` in a clean clone on 2026-12-23 (SIGNOFF
-OPEN: every row met but function_typ, which is listed in signoff/pending, and
-every planted fault caught). It also has the ports, the operating conditions,
-the wake sequence, the curves and the application notes. `signoff run` leaves
-the full table in build/signoff/ldo/spec/table.md.
+The headline rows below come from the full `signoff run signoff/ldo.toml` in
+a clean clone on 2026-12-23 (SIGNOFF OPEN: every row met but function_typ,
+which is listed in signoff/pending, and every planted fault caught), as the
+[datasheet](doc/datasheet.md) gives them under Electrical characteristics.
+Extracted means the extracted layouts of ldo_erramp, ldo_afb and ldo_sre with
+the schematics of ldo_bias and ldo_pass. The datasheet holds every row with its
+run, and the ports, operating conditions, wake sequence, curves and application
+notes. `signoff run` leaves the full table in build/signoff/ldo/spec/table.md.
 
-The sequencer's rows come from `make seq-flow` (OpenROAD-flow-scripts,
-sky130hd, 2 cores, about 3 minutes) and from `signoff sim signoff/ldo.toml
-seq_flow --corner tt` and `... seq_reset --corner tt`, run on 2026-12-23. The
-flow times the routed, extracted design at both Liberty corners in one session
+| row | limit | worst | corner | source |
+|---|---|---|---|---|
+| function | -2.5 to 2.5 % | -2.01 % | ss_hot | extracted |
+| function_typ | -1 to 1 % | -1.64 % (not met) | tt | extracted |
+| iq | <= 60 uA | 55.6 uA | tt | extracted, routed sequencer |
+| shutdown | <= 1 uA | 0.0020 uA | ff_hot | extracted, routed sequencer |
+| pm | >= 45 deg | 56.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | extracted |
+| pm_afb | >= 45 deg | 45.3 deg | ss_cold, 500 uA, 100 pF, 1.95 V | extracted |
+| gm | >= 10 dB | 13.6 dB | ff_hot, 50 uA, 100 pF, 1.65 V | extracted |
+| undershoot | <= 200 mV | 128 mV | ss_hot, 1.65 V | extracted |
+| overshoot | <= 200 mV | 89 mV | ss_cold, 1.65 V | extracted |
+| loadreg | -1 to 1 % | -0.0014 % | ff_hot | extracted |
+| accuracy | +-2.5 % | 1.65 % | ss_cold | extracted |
+| wake | <= 20 us | 11.4 us | ss_hot, 1.65 V | extracted |
+| startup | <= 3 us | 1.18 us | ss_cold | schematic (ldo_bias) |
+| model | -20 to 20 % | -9.6 % | ss_cold | model against extracted core |
+| seq_setup | >= 0 ns | 996.4 ns | slow Liberty | routed, extracted |
+| seq_hold | >= 0 ns | 0.196 ns | fast Liberty | routed, extracted |
+
+The sequencer's slack is timed by `make seq-flow` (OpenROAD-flow-scripts,
+sky130hd, 2 cores, about 3 minutes) on the routed, extracted design at both
+Liberty corners in one session, and the seq_flow bench reads it
 (flow/seq_final.tcl writes each corner's worst slack). The least hold slack is
 on the synchroniser's second flop.
 
