@@ -156,3 +156,58 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - medium
      - accepted: Iq 55.5 uA against the 60 uA limit
      - iq row; ``make iq-breakdown``
+   * - M1
+     - light load has no margin: VOUT dips 1.64 % at the start of the ramp from no load (tt); pm_afb 45.3 deg, pm 56.5 deg
+     - high
+     - planned: light-load loop targets at no load, where Mp carries 8 uA (plan, second release)
+     - function_typ row; loop at every point, extracted; step's first 200 ns plotted. Open
+   * - M2
+     - N1 is driven 0.45 V past VIN for about 1.5 us on every wake, forward-biasing the drain-well junctions of its PMOS devices
+     - high
+     - planned: no core node more than 0.3 V past a rail on any mode change
+     - planned row of the project's own: the wake bench's worst excursion of N1, X, VG, FB and VOUT, every corner, both supply ends. Open
+   * - M3
+     - the datasheet's PSR and line curves come from the model, whose supply path is wrong (43.5 dB against 24.6 dB at 100 kHz, 10 mA)
+     - medium
+     - planned: PSR and line benches on the extracted core; the model's supply path mended (T6)
+     - psr and line benches; model rows for both. Open
+   * - M4
+     - the crossings ran on schematics, after the cells were drawn
+     - medium
+     - records/ldo_records.toml lists the three layouts, as signoff/ldo.toml does
+     - one loop run on the extracted cells (ff_cold, 1.65 V, 0 mA, 100 pF): pm 51.4 deg, gm 11.1 dB, pm_afb 61.1 deg; its netlist holds the three cells as extracted by Magic. ``make crossings`` not rerun yet, so the README's table is still the schematic run. Open until rerun
+   * - M5
+     - the README has no results table
+     - low
+     - a table of the headline rows near the README's top, copied from the datasheet's run; the full table stays in the datasheet
+     - the README. Done
+   * - M6
+     - bench files open with a summary of their steps; ldo_afb's comment on the return sink does not match its devices
+     - low
+     - every bench opens with its title line alone, hazards kept as short comments in the body; ldo_afb's comment mended on another branch
+     - reading. Benches done; ldo_afb open
+   * - M7
+     - the three layout scripts repeat their drawing helpers; 447 lines of Tcl write the sequencer's SPICE netlist
+     - low
+     - layout/primitives.tcl holds the drawing primitives that the three scripts source; flow/seq_netlist.tcl declares the kit cells to Yosys in their SPICE port order, with the bulk pins tied to the rails, and writes the netlist with write_spice
+     - KLayout XOR of the three GDS before and after: no difference on any layer; signoff run of ldo_erramp, ldo_afb and ldo_sre: SIGNOFF PASS, the ldo_sre fault refused by LVS. The new netlist is the old one's graph; shutdown at tt 0.0013525 uA (27 C) and 0.0098036 uA (105 C) against 0.0013526 and 0.0098037 uA before; iq at tt 55.6047 uA with PGOOD at 26.506 us, as before; seq_reset 0 unknowns; tests/seq_netlist_test.tcl. Done
+   * - T6
+     - one fitted term cannot mend the model's supply path: its PSR reads 19 dB better at 100 kHz while its line step is twice worse
+     - medium
+     - planned: compare the model's and the transistors' loop gain at 100 kHz first, refer the rest levels to VIN, then fit what remains
+     - model rows for PSR at 100 kHz (3 dB) and the line step (20 %), every corner. Open
+   * - T7
+     - a plain PMOS mirror in the reference may miss ref_line (0.05-0.27 %/V against 0.1 %/V)
+     - medium
+     - planned: cascoded mirrors or the reference paper's second amplifier
+     - ref_line row at every corner. Open, the reference is not built yet
+   * - T8
+     - the VG target of 0.15 V in 50 ns needs 7-12 uA of net pull-down
+     - medium
+     - planned: target relaxed to 0.1 us (4-6 uA), its price in iq or pm_afb shown
+     - function_typ, pm_afb and iq rows. Open
+
+Findings T1 to T5 of the review of the second-release plan concern the
+on-chip reference, which is not built yet, and have no row. The finding
+refuted in the review of the plan (fs as the worst corner for Mp's leakage)
+has none either.
