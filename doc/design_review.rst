@@ -190,7 +190,7 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - the three layout scripts repeat their drawing helpers; 447 lines of Tcl write the sequencer's SPICE netlist
      - low
      - layout/primitives.tcl holds the drawing primitives that the three scripts source; flow/seq_netlist.tcl declares the kit cells to Yosys in their SPICE port order, with the bulk pins tied to the rails, and writes the netlist with write_spice
-     - KLayout XOR of the three GDS before and after: no difference on any layer; signoff run of ldo_erramp, ldo_afb and ldo_sre: SIGNOFF PASS, the ldo_sre fault refused by LVS. The new netlist is the old one's graph; shutdown at tt 0.0013525 uA (27 C) and 0.0098036 uA (105 C) against 0.0013526 and 0.0098037 uA before; iq at tt 55.6047 uA with PGOOD at 26.506 us, as before; seq_reset 0 unknowns; tests/seq_netlist_test.tcl. Done
+     - KLayout XOR of the three GDS before and after: no difference on any layer; signoff run of ldo_erramp, ldo_afb and ldo_sre: SIGNOFF PASS, the ldo_sre fault refused by LVS. The new netlist is the old one's graph; shutdown at tt 0.0013525 uA (27 C) and 0.0098036 uA (105 C) against 0.0013526 and 0.0098037 uA before; iq at tt 55.6047 uA with PGOOD at 26.506 us, as before; seq_reset 0 unknowns; fault count_not_cleared in a copy: the flow rebuilds the routed netlist, the writer turns it into 63 cells and seq_reset gives 264 unknowns (caught); tests/seq_netlist_test.tcl. Done
    * - T6
      - one fitted term cannot mend the model's supply path: its PSR reads 19 dB better at 100 kHz while its line step is twice worse
      - medium

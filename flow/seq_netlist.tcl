@@ -5,6 +5,12 @@ proc fail {message} {
     exit 1
 }
 
+# Pins after the supply and bulk pins are outputs, as in every kit cell
+proc is_output {ports pin} {
+    set first [lsearch -exact $ports VGND]
+    expr {$first >= 0 && [lsearch -exact $ports $pin] > $first}
+}
+
 # Read the options
 set usage "-verilog FILE -wrapper FILE -library FILE -top NAME -power NODE -ground NODE -o FILE"
 if {[llength $argv] % 2} {
@@ -23,6 +29,7 @@ foreach key {verilog wrapper library top power ground o} {
     }
 }
 dict with options {}
+file delete $o
 foreach path [list $verilog $wrapper $library] {
     if {![file readable $path]} {
         fail "can't read $path"
@@ -70,12 +77,11 @@ dict for {cell ports} $cells {
         }
         continue
     }
-    set first [lsearch -exact $ports VGND]
     set declarations {}
     foreach pin $ports {
         if {[dict exists $bulk $pin]} {
             lappend declarations "input $pin = [dict get $bulk $pin]"
-        } elseif {$first >= 0 && [lsearch -exact $ports $pin] > $first} {
+        } elseif {[is_output $ports $pin]} {
             lappend declarations "output $pin"
         } else {
             lappend declarations "input $pin"
@@ -84,7 +90,7 @@ dict for {cell ports} $cells {
     append blackboxes "(* blackbox *)\nmodule $cell ([join $declarations {, }]);\nendmodule\n"
 }
 
-# Write the netlist
+# Run Yosys
 set work [file rootname $o].yosys
 file mkdir $work
 set channel [open $work/cells.v w]
@@ -108,7 +114,6 @@ lappend script \
 set channel [open $work/script.ys w]
 puts $channel [join $script \n]
 close $channel
-file delete $o
 puts "seq_netlist: yosys $work/script.ys"
 if {[catch {exec yosys -q -l $work/yosys.log -s $work/script.ys 2>@1} message]} {
     fail "yosys stopped: [lindex [split [string trim $message] \n] 0] (see $work/yosys.log)"
@@ -116,7 +121,8 @@ if {[catch {exec yosys -q -l $work/yosys.log -s $work/script.ys 2>@1} message]} 
 
 # Check every cell line against the library
 # An empty port connection in the netlist comes out of write_spice as the
-# ground rail, so no output may sit on a rail and no input may be open.
+# ground rail, so no output may sit on a rail and no input may be open. A
+# supply or bulk pin connected in the netlist would leave its rail.
 set channel [open $work/netlist.spice r]
 set text [read $channel]
 close $channel
@@ -133,12 +139,15 @@ foreach line [split $text \n] {
     if {[llength $ports] != [llength $connections]} {
         fail "$name ($cell) has [llength $connections] nodes for [llength $ports] ports"
     }
-    set first [lsearch -exact $ports VGND]
     foreach pin $ports node $connections {
         if {[dict exists $bulk $pin]} {
+            set rail [expr {[dict get $bulk $pin] eq "1'b1" ? $power : $ground}]
+            if {$node ne $rail} {
+                fail "$pin of $name ($cell) is on $node, not $rail"
+            }
             continue
         }
-        set output [expr {[lsearch -exact $ports $pin] > $first}]
+        set output [is_output $ports $pin]
         if {$output && $node in [list $power $ground]} {
             fail "output $pin of $name ($cell) is tied to $node"
         }
@@ -159,6 +168,7 @@ if {![regexp -line "^\\.SUBCKT $top " $text]} {
     fail "no subcircuit $top in the written netlist"
 }
 
+# Write the netlist under its title
 set channel [open $o w]
 puts $channel "* $top at gate level, written by flow/seq_netlist.tcl through Yosys write_spice"
 puts -nonewline $channel $text

@@ -43,6 +43,7 @@ foreach {name pattern} {
     open_input   "*input D of * is not connected*"
     empty_output "*output SUM of * is tied to GND*"
     collision    "*differ only in case*"
+    powered      "*VPWR of * is on *, not VDD*"
 } {
     refuses "$name: refused" {write_netlist $name $cases/$name.v} $pattern
     equal "$name: no output" {file exists $work/$name.spice} 0
