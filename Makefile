@@ -86,7 +86,7 @@ crossings: build
 
 # quiescent current by block, typical, 1.8 V, 27 C
 .PHONY: iq-breakdown
-iq-breakdown:
+iq-breakdown: layout
 	tclsh benches/split_supply.tcl -core spice/ldo_core.spice -subckt ldo_core \
 		-o build/records/ldo_core_split.spice \
 		-split 'VIN ldo_bias ldo_erramp ldo_afb ldo_sre ldo_pass' -split 'VOUT ldo_afb ldo_sre ldo_pass'
@@ -94,7 +94,7 @@ iq-breakdown:
 
 # Av's pole against the inner loop's crossover, 10 mA, 10 pF, every corner, both supply ends
 .PHONY: pz
-pz:
+pz: layout
 	signoff sim records/ldo_records.toml afb_pole --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.65,1.95 \
 		--at iload=10m --at cload=10p -j 2 --out build/records/pz
 
