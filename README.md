@@ -127,19 +127,20 @@ outside its specification.
 
 The records run from records/ldo_records.toml, a configuration of their own
 outside signoff/, so that CI never runs them. It repeats the four locked
-corners and adds the crossings. Each target prints every figure of every run
-and fails when a run fails.
+corners and adds the crossings. It lists the same layouts as signoff/ldo.toml,
+so ldo_erramp, ldo_afb and ldo_sre are simulated from their extracted layouts
+and ldo_bias and ldo_pass from their schematics, and the targets build the
+layouts first. Each target prints every figure of every run and fails when a
+run fails.
 
 ### Crossings
 
 `make crossings` runs the loop bench over the loads and capacitors of the pm
 row and the step bench at both supply ends where the corner leaves the supply
-free. records/ldo_records.toml lists the same layouts as signoff/ldo.toml, so
-ldo_erramp, ldo_afb and ldo_sre are simulated from their extracted layouts and
-ldo_bias and ldo_pass from their schematics. The target builds the layouts
-first. A single loop run on the extracted cells (ff_cold, 1.65 V, 0 mA,
-100 pF) gave pm 51.4 deg, gm 11.1 dB and pm_afb 61.1 deg, where the schematic
-run below has 48.0 deg for pm at the same point.
+free, on the drawn cells' extracted layouts. A single loop run on them
+(`signoff sim records/ldo_records.toml loop --corner ff_cold --at iload=0 --at
+cload=100p --at vdd=1.65`, 2026-12-23) gave pm 51.4 deg, gm 11.1 dB and pm_afb
+61.1 deg, where the schematic run below has 48.0 deg for pm at the same point.
 
 The table below is the schematic run of 2026-12-23, made on the repaired loop
 before the records listed the layouts, with every leaf cell from its
