@@ -264,4 +264,4 @@ about a minute.
 | tests/ | own tests; cases/ holds their inputs, faults/ the planted faults |
 | model/ | the Verilog-A model (tahr_ldo.va) and its make rules |
 | doc/ | datasheet and its plots (plots/, made by `make datasheet-plots` and the model's record targets), the model (model.md), review table (design_review.rst), design failures |
-| layout/ | Magic Tcl scripts of the drawn cells, the KLayout picture script |
+| layout/ | Magic Tcl scripts of the drawn cells, the drawing primitives they share (primitives.tcl), the KLayout picture script |
