@@ -117,6 +117,14 @@ set status [catch {
     set gm2 [positive_value gm2 [lindex [complex_at $rows $low 2] 0]]
     set rows [table erramp_vg_ac]
     set r2 [expr {1.0/[positive_value g2 [expr {-[lindex [complex_at $rows $low 1] 0]}]]}]
+    # N1's share of VIN from the cascodes' gates and wells, read at 100 kHz, where
+    # the supply rows are judged, because the folded cascode's inner nodes make it
+    # fall by a third towards 1 MHz
+    set band 1e5
+    set rows [table erramp_vin_ac]
+    set k1 [expr {[lindex [complex_at $rows $low 1] 0]*$r1}]
+    set c1_vin_amp [expr {[lindex [complex_at $rows $band 1] 1]/(2*$pi*$band)}]
+    set kvg [expr {([lindex [complex_at $rows $low 2] 0] + $gm2)*$r2}]
     set rows [table erramp_input]
     set rest [swept $rows 0.5]
     set i1_up [fit::limit $gm1 0.1 [expr {[swept $rows 0.6] - $rest}]]
@@ -127,6 +135,12 @@ set status [catch {
     set vsg2 [expr {$vin - $vn1_light}]
     lassign [fit::device_rise $vsg2 $gm2 [expr {$vsg2 + 0.2}] [expr {$rest - [swept $rows [expr {$vn1_light - 0.2}]]}] \
         [expr {$vsg2 + 0.4}] [expr {$rest - [swept $rows [expr {$vn1_light - 0.4}]]}]] is2 vt2 nut2 i2
+
+    # gm1 while VIN slews 0.3 V in 1 us, both ways, N1 and VG riding on VIN
+    simulate erramp_ramp [list @VSG_N1@ [expr {$vin - $vn1_light}] @VSG_VG@ [expr {$vin - $vg_light}]]
+    set rows [table erramp_ramp]
+    lassign [fit::slewing_gain [fit::column $rows 0] [fit::column $rows 1] $gm1 0.3 0.3e6 {4.9e-6 6e-6 14.9e-6 16e-6}] kv1 kr1 t_r1
+    positive_value t_r1 $t_r1
 
     # feedback amplifier and gm4
     simulate afb $common
@@ -144,6 +158,11 @@ set status [catch {
     lassign [complex_at $rows $high 1] x_re x_im
     set c_n1_afb [positive_value c_n1_afb [expr {(-[lindex [complex_at $rows $high 2] 1] - 2*$pi*$high*$cm*(1 - $x_re))/(2*$pi*$high)}]]
     set gm4 [positive_value gm4 [expr {-[lindex [complex_at $rows $low 3] 0]}]]
+    set rows [table afb_vin_ac]
+    set kx [lindex [complex_at $rows $low 1] 0]
+    lassign [complex_at $rows $band 1] x_re -
+    set c_n1_vin_afb [expr {([lindex [complex_at $rows $band 2] 1] - 2*$pi*$band*$cm*$x_re)/(2*$pi*$band)}]
+    set g4_vin [expr {[lindex [complex_at $rows $low 3] 0] - $gm4}]
     set rows [table afb_input]
     set vx [swept $rows 0.5]
     set x_low [swept $rows 0.4]
@@ -219,9 +238,15 @@ set status [catch {
     # model card
     set names {rdiv beta cff cfb gm1 r1 c1 i1_up i1_down vn1 gm2 r2 i2_up i2 is2 vt2 nut2
         i_light i_heavy is3 vt3 nut3 ro vsd_fit cg_light cg_heavy cgd
-        av av_pole rv cm vx x_low x_high is4 vt4 nut4 i4_return ca ra i_sre v_sre drop_sre i_sre_max}
+        av av_pole rv cm vx x_low x_high is4 vt4 nut4 i4_return ca ra i_sre v_sre drop_sre i_sre_max
+        k1 c1_vin kvg kx g4_vin kv1 kr1 t_r1 vin_fit}
     set vn1 $vn1_light
+    set vin_fit $vin
     set c1 [expr {$c1_amp + $c_n1_afb}]
+    set c1_vin [positive_value c1_vin [expr {$c1_vin_amp + $c_n1_vin_afb}]]
+    if {$c1_vin > $c1} {
+        error "N1's capacitance to VIN ($c1_vin) exceeds its whole capacitance ($c1)"
+    }
     set vsd_fit [expr {$vin - $vout_light}]
     set card ".model tahr_ldo_fit tahr_ldo"
     foreach name $names {
@@ -236,6 +261,35 @@ set status [catch {
     set transistors [echoed [simulate step_core {}] undershoot_mv]
     set model [echoed [simulate step_model [list @PARAMETERS@ [file join $folder tahr_ldo_fit.spice]]] undershoot_mv]
     positive_value "the transistors' undershoot" $transistors
+
+    # supply rejection and the return ratio at the tap, 100 kHz, 0.1 and 10 mA
+    set divider [list @PARAMETERS@ [file join $folder tahr_ldo_fit.spice] @RTOP@ [expr {$rdiv*(1 - $beta)}] \
+        @RBOTTOM@ [expr {$rdiv*$beta}] @CFF@ $cff @CFB@ $cfb]
+    set result(core) [simulate psr_core {}]
+    set result(model) [simulate psr_model $divider]
+    set psr_errors {}
+    foreach load {light heavy} {
+        foreach side {core model} {
+            set psr($side,$load) [echoed $result($side) psr_${load}_db]
+            set loop($side,$load) [echoed $result($side) loop_${load}_db]
+        }
+        lappend psr_errors [expr {$psr(model,$load) - $psr(core,$load)}]
+    }
+    set psr_err [fit::worst $psr_errors]
+
+    # line step, 1 and 10 mA, up and down
+    set result(core) [simulate line_core {}]
+    set result(model) [simulate line_model $divider]
+    set line_errors {}
+    foreach load {light heavy} {
+        foreach edge {up down} {
+            foreach side {core model} {
+                set line($side,$load,$edge) [echoed $result($side) line_${edge}_${load}_mv]
+            }
+            lappend line_errors [fit::error_pct $line(model,$load,$edge) $line(core,$load,$edge)]
+        }
+    }
+    set line_err [fit::worst $line_errors]
 } message]
 if {$status} {
     puts "model: a block simulation or fit failed: $message"
@@ -255,3 +309,18 @@ puts "core_vout_heavy_v = [format %.5g $vout_heavy]"
 puts "transistor_undershoot_mv = [format %.4g $transistors]"
 puts "model_undershoot_mv = [format %.4g $model]"
 puts "undershoot_err_pct = [format %.4g [expr {100.0*($model - $transistors)/$transistors}]]"
+foreach load {light heavy} {
+    foreach side {core model} {
+        puts "${side}_psr_100k_${load}_db = [format %.4g $psr($side,$load)]"
+        puts "${side}_loop_100k_${load}_db = [format %.4g $loop($side,$load)]"
+    }
+}
+puts "psr_err_db = [format %.4g $psr_err]"
+foreach load {light heavy} {
+    foreach edge {up down} {
+        foreach side {core model} {
+            puts "${side}_line_${edge}_${load}_mv = [format %.4g $line($side,$load,$edge)]"
+        }
+    }
+}
+puts "line_err_pct = [format %.4g $line_err]"

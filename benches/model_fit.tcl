@@ -309,3 +309,84 @@ proc fit::spice_number {word} {
     }
     expr {$value*[dict get $scales [string tolower $suffix]]}
 }
+
+# the value of largest magnitude, with its sign
+proc fit::worst {values} {
+    if {![llength $values]} {
+        error "no values to pick the worst of"
+    }
+    set worst {}
+    foreach value $values {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "'$value' is not a number"
+        }
+        if {$worst eq "" || abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return [expr {double($worst)}]
+}
+
+# a signed figure against its reference in percent, positive when larger in the
+# reference's direction; a figure of the other sign comes out below -100 %
+proc fit::error_pct {value reference} {
+    foreach number [list $value $reference] {
+        if {![string is double -strict $number] || [string match -nocase *nan* $number] || [string match -nocase *inf* $number]} {
+            error "'$number' is not a number"
+        }
+    }
+    if {$reference == 0} {
+        error "a reference of zero gives no relative error"
+    }
+    expr {100.0*($value/double($reference) - 1)}
+}
+
+# time constant of a settling from its first sample towards its last: the time
+# at which the distance from the last value has fallen to 1/e
+proc fit::settling {times values} {
+    if {[llength $times] < 3 || [llength $times] != [llength $values]} {
+        error "a settling needs three or more pairs"
+    }
+    set final [lindex $values end]
+    set start [expr {[lindex $values 0] - $final}]
+    if {$start == 0} {
+        error "a settling needs a start away from its final value"
+    }
+    set shares {}
+    foreach value $values {
+        lappend shares [expr {($value - $final)/$start}]
+    }
+    expr {[crossing $times $shares [expr {exp(-1)}]] - [lindex $times 0]}
+}
+
+# a gain sampled while the supply steps up and back by step volts at slope V/s:
+# its share per volt of supply (kv), its share per V/s of slope (kr) and the
+# time constant with which the slope's share settles (tau). samples gives the
+# times of the level before the rise, the end of the rise, the level before the
+# fall and the end of the fall.
+proc fit::slewing_gain {times gains gain step slope samples} {
+    if {[llength $samples] != 4} {
+        error "a slewing gain needs four sample times"
+    }
+    if {!($gain > 0) || !($step > 0) || !($slope > 0)} {
+        error "a slewing gain needs a positive gain, step and slope"
+    }
+    lassign $samples t_low t_rising t_high t_falling
+    if {!($t_low < $t_rising && $t_rising < $t_high && $t_high < $t_falling)} {
+        error "the sample times must ascend"
+    }
+    foreach name {low rising high falling} {
+        set at($name) [interpolate $times $gains [set t_$name]]
+    }
+    set kv [expr {($at(high) - $at(low))/($step*$gain)}]
+    set kr [expr {(($at(rising) - $at(high)) - ($at(falling) - $at(low)))/(2*$gain*$slope)}]
+    set after {}
+    set values {}
+    foreach t $times value $gains {
+        if {$t >= $t_rising && $t <= $t_high} {
+            lappend after $t
+            lappend values $value
+        }
+    }
+    list $kv $kr [settling $after $values]
+}

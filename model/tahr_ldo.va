@@ -6,7 +6,7 @@
 module tahr_ldo(VIN, VSS, VOUT, VREF, BIAS_EN, AMP_EN, PASS_EN, FB, N1, X, VG);
     inout VIN, VSS, VOUT, VREF, BIAS_EN, AMP_EN, PASS_EN, FB, N1, X, VG;
     electrical VIN, VSS, VOUT, VREF, BIAS_EN, AMP_EN, PASS_EN, FB, N1, X, VG;
-    electrical bias, soft, sense;
+    electrical bias, soft, sense, slew1;
 
     // divider and its feed-forward capacitor
     parameter real rdiv = 346k from (0:inf);
@@ -20,7 +20,12 @@ module tahr_ldo(VIN, VSS, VOUT, VREF, BIAS_EN, AMP_EN, PASS_EN, FB, N1, X, VG);
     parameter real c1 = 0.2p from (0:inf);
     parameter real i1_up = 0.3u from (0:inf);
     parameter real i1_down = 0.3u from (0:inf);
+    parameter real kv1 = 0.2;
+    parameter real kr1 = 0.29u;
+    parameter real t_r1 = 0.21u from (0:inf);
     parameter real vn1 = 0.8;
+    parameter real k1 = 1.08;
+    parameter real c1_vin = 0.11p from [0:inf);
 
     // error amplifier, class-AB second stage into VG: its pull-up saturates at
     // i2_up, its sink follows the device law from its rest current i2
@@ -31,6 +36,7 @@ module tahr_ldo(VIN, VSS, VOUT, VREF, BIAS_EN, AMP_EN, PASS_EN, FB, N1, X, VG);
     parameter real is2 = 0.2u from (0:inf);
     parameter real vt2 = 0.9;
     parameter real nut2 = 0.02 from (0:inf);
+    parameter real kvg = 0.24;
 
     // pass device: the device law through gm3 at the light load and VG at both
     // loads, Ro at the heavy load, and its gate
@@ -53,12 +59,14 @@ module tahr_ldo(VIN, VSS, VOUT, VREF, BIAS_EN, AMP_EN, PASS_EN, FB, N1, X, VG);
     parameter real vx = 0.7;
     parameter real x_low = 0.2;
     parameter real x_high = 1.2;
+    parameter real kx = 0.016;
 
     // gm4: the device law from N1 into VOUT, and its return sink
     parameter real is4 = 20u from (0:inf);
     parameter real vt4 = 1.0;
     parameter real nut4 = 0.04 from (0:inf);
     parameter real i4_return = 28u from [0:inf);
+    parameter real g4_vin = 1.8u;
 
     // slew path: Ca and Ra sense VOUT, M14 pulls VG down
     parameter real ca = 0.35p from (0:inf);
@@ -68,14 +76,17 @@ module tahr_ldo(VIN, VSS, VOUT, VREF, BIAS_EN, AMP_EN, PASS_EN, FB, N1, X, VG);
     parameter real drop_sre = 0.25;
     parameter real i_sre_max = 50u from (0:inf);
 
+    // supply at which the rest levels were taken
+    parameter real vin_fit = 1.8 from (0:inf);
+
     // enables, bias start-up and soft start
     parameter real t_bias = 1u from (0:inf);
     parameter real t_soft = 3u from (0:inf);
     parameter real r_clamp = 5k from (0:inf);
     parameter real r_pulldown = 4.7k from (0:inf);
 
-    real vin, on_bias, on_pass, live;
-    real error1, error_av, drive1, drive2, swing2;
+    real vin, lift, on_bias, on_pass, live;
+    real error1, gain1, error_av, drive1, drive2, swing2;
     real gv, cx, vsd, imp, load_share, cg;
     real i_ff, drop, i_exp, i_slew;
 
@@ -111,6 +122,7 @@ module tahr_ldo(VIN, VSS, VOUT, VREF, BIAS_EN, AMP_EN, PASS_EN, FB, N1, X, VG);
 
     analog begin
         vin = V(VIN, VSS);
+        lift = vin - vin_fit;
 
         // enables, each implying the one before
         on_bias = on(V(BIAS_EN, VSS), vin);
@@ -123,33 +135,41 @@ module tahr_ldo(VIN, VSS, VOUT, VREF, BIAS_EN, AMP_EN, PASS_EN, FB, N1, X, VG);
         I(VOUT, FB) <+ V(VOUT, FB)/(rdiv*(1 - beta)) + cff*ddt(V(VOUT, FB));
         I(FB, VSS) <+ V(FB, VSS)/(rdiv*beta) + cfb*ddt(V(FB, VSS));
 
-        // first stage: N1 = +A1 (FB - VREF), current-limited by its tail
+        // first stage: N1 = +A1 (FB - VREF), current-limited by its tail. Its gm1
+        // follows VIN's level and, through the lag of its bias nodes, VIN's slope.
+        I(slew1, VSS) <+ V(slew1, VSS) + t_r1*ddt(V(slew1, VSS)) - kr1*ddt(vin);
+        gain1 = gm1*(1 + kv1*lift + V(slew1, VSS));
         error1 = V(FB, VSS) - V(VREF, VSS)*V(soft, VSS);
-        drive1 = live*limited(gm1*error1, i1_up, i1_down);
+        drive1 = live*limited(gain1*error1, i1_up, i1_down);
         I(VSS, N1) <+ drive1;
-        I(N1, VSS) <+ (V(N1, VSS) - vn1)/r1 + c1*ddt(V(N1, VSS));
+        // N1 rests below VIN on the mirror and its PMOS gates, a share k1 of it
+        // following VIN, and c1_vin of its capacitance sits on VIN
+        I(N1, VSS) <+ (V(N1, VSS) - vn1 - k1*lift)/r1 + (c1 - c1_vin)*ddt(V(N1, VSS));
+        I(VIN, N1) <+ c1_vin*ddt(V(VIN, N1));
 
-        // second stage: N1 up lowers the sink on VG, so VG rises
-        swing2 = V(N1, VSS) - vn1;
+        // second stage: N1 up lowers the sink on VG, so VG rises; its input
+        // device sits on VIN, so the swing is taken from VIN - N1
+        swing2 = (vin_fit - vn1) - V(VIN, N1);
         if (swing2 > 0)
             drive2 = i2_up*tanh(gm2*swing2/i2_up);
         else
             drive2 = i2 - law(is2, vt2, nut2, V(VIN, N1));
         I(VSS, VG) <+ live*drive2;
-        I(VG, VSS) <+ V(VG, VSS)/r2;
+        I(VG, VSS) <+ (V(VG, VSS) - kvg*lift)/r2;
 
         // Av: SNSI (FB) against VREF into X, pole from Rv and X's capacitance
         gv = av/rv;
         cx = max(1/(`M_TWO_PI*av_pole*rv) - cm, 1f);
         error_av = V(FB, VREF);
         I(VSS, X) <+ live*limited(gv*error_av, (x_high - vx)/rv, (vx - x_low)/rv);
-        I(X, VSS) <+ (V(X, VSS) - vx)/rv + cx*ddt(V(X, VSS));
+        I(X, VSS) <+ (V(X, VSS) - vx - kx*lift)/rv + cx*ddt(V(X, VSS));
         I(X, N1) <+ cm*ddt(V(X, N1));
 
         // gm4: PMOS gated by N1 into VOUT, in phase with N1 -> VG -> VOUT
         i_ff = live*law(is4, vt4, nut4, V(VIN, N1));
         I(VIN, VOUT) <+ i_ff*tanh(max(V(VIN, VOUT), 0)/0.05);
         I(VOUT, VSS) <+ live*i4_return*tanh(max(V(VOUT, VSS), 0)/0.1);
+        I(VIN, VOUT) <+ live*g4_vin*lift;
 
         // pass device
         vsd = max(V(VIN, VOUT), 0);
@@ -162,10 +182,11 @@ module tahr_ldo(VIN, VSS, VOUT, VREF, BIAS_EN, AMP_EN, PASS_EN, FB, N1, X, VG);
         I(VIN, VG) <+ cg*ddt(V(VIN, VG));
         I(VG, VOUT) <+ cgd*ddt(V(VG, VOUT));
 
-        // slew path: VOUT's drop through Ca turns M14 on
+        // slew path: VOUT's drop through Ca turns M14 on; Ra returns the sense
+        // node to a level under VIN, so a fast rise of VIN is sensed as a drop too
         I(VOUT, sense) <+ ca*ddt(V(VOUT, sense));
-        I(sense, VSS) <+ V(sense, VSS)/ra;
-        drop = -V(sense, VSS);
+        I(sense, VSS) <+ (V(sense, VSS) - lift)/ra;
+        drop = lift - V(sense, VSS);
         i_exp = i_sre*exp(min((drop - drop_sre)/v_sre, 40));
         i_slew = live*i_exp/(1 + i_exp/i_sre_max);
         I(VG, VSS) <+ i_slew*tanh(max(V(VG, VSS), 0)/0.1);

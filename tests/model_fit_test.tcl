@@ -112,4 +112,83 @@ set rise2 [expr {[fit::law $is $vt $nut 1.385] - $rest}]
 near_relative "rest current" {lindex [fit::device_rise 0.985 $gm0 1.185 $rise1 1.385 $rise2] 3} $rest 0.05
 refuses "rises out of order" {fit::device_rise 0.985 $gm0 1.185 $rise2 1.385 $rise1} "*rising currents*"
 
+# worst of a set: the largest magnitude, sign kept
+puts "model fit: worst of a set"
+near "worst is the negative one" {fit::worst {3.0 -5.0 4.0}} -5.0 1e-12
+near "worst, order reversed" {fit::worst {4.0 -5.0 3.0}} -5.0 1e-12
+near "worst is the positive one" {fit::worst {-2.5 7.5}} 7.5 1e-12
+near "worst of the same, other order" {fit::worst {7.5 -2.5}} 7.5 1e-12
+refuses "worst of nothing" {fit::worst {}} "no values*"
+refuses "worst of a garbled value" {fit::worst {1.0 abc}} "*not a number*"
+refuses "worst of nan" {fit::worst {1.0 nan}} "*not a number*"
+
+# relative error of a signed figure
+puts "model fit: relative error"
+near "larger rise" {fit::error_pct 29.6 25.5} [expr {100.0*(29.6/25.5 - 1)}] 1e-9
+near "smaller dip" {fit::error_pct -29.5 -32.9} [expr {100.0*(29.5/32.9 - 1)}] 1e-9
+near "larger dip is positive" {fit::error_pct -40.0 -32.0} 25.0 1e-9
+report "dip against a rise is far out" [expr {[fit::error_pct -25.0 33.0] < -100}] "sign not caught"
+report "twice the reference is +100 %" [expr {abs([fit::error_pct 50.0 25.0] - 100.0) < 1e-9}] "factor of 2 not caught"
+refuses "zero reference" {fit::error_pct 1.0 0} "*reference of zero*"
+refuses "garbled figure" {fit::error_pct 1.0x 2.0} "*not a number*"
+refuses "missing figure" {fit::error_pct {} 2.0} "*not a number*"
+
+# settling: e^-t/tau with tau = 0.21 us, from above and from below
+puts "model fit: settling"
+set times {}
+set falling {}
+set rising {}
+for {set k 0} {$k <= 2000} {incr k} {
+    set t [expr {6e-6 + $k*5e-9}]
+    lappend times $t
+    lappend falling [expr {3.28e-6 + 0.27e-6*exp(-($t - 6e-6)/0.21e-6)}]
+    lappend rising [expr {3.08e-6 - 0.24e-6*exp(-($t - 6e-6)/0.21e-6)}]
+}
+near_relative "settling from above" {fit::settling $times $falling} 0.21e-6 0.01
+near_relative "settling from below" {fit::settling $times $rising} 0.21e-6 0.01
+refuses "settling of a flat line" {fit::settling {0 1 2} {1.0 1.0 1.0}} "*start away*"
+refuses "settling of two points" {fit::settling {0 1} {2.0 1.0}} "*three or more*"
+refuses "settling of a garbled value" {fit::settling {0 1 2} {2.0 x 1.0}} "*non-numeric*"
+
+# gain under a supply ramp: g = g0 (1 + kv (v - 1.8) + s), s the lag (tau) of kr dv/dt
+puts "model fit: gain while the supply slews"
+proc slewed {g0 kv kr tau} {
+    set times {}
+    set gains {}
+    set lag 0.0
+    set step 1e-9
+    for {set k 0} {$k <= 25000} {incr k} {
+        set t [expr {$k*$step}]
+        if {$t < 5e-6} {
+            set v 1.65; set rate 0.0
+        } elseif {$t < 6e-6} {
+            set v [expr {1.65 + 0.3e6*($t - 5e-6)}]; set rate 0.3e6
+        } elseif {$t < 15e-6} {
+            set v 1.95; set rate 0.0
+        } elseif {$t < 16e-6} {
+            set v [expr {1.95 - 0.3e6*($t - 15e-6)}]; set rate -0.3e6
+        } else {
+            set v 1.65; set rate 0.0
+        }
+        set lag [expr {$lag + ($kr*$rate - $lag)*$step/$tau}]
+        lappend times $t
+        lappend gains [expr {$g0*(1 + $kv*($v - 1.8) + $lag)}]
+    }
+    list $times $gains
+}
+set samples {4.9e-6 6e-6 14.9e-6 16e-6}
+lassign [slewed 3.2e-6 0.195 0.29e-6 0.21e-6] times gains
+set fitted [fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 $samples]
+near_relative "supply share" {lindex $fitted 0} 0.195 0.01
+near_relative "slope share" {lindex $fitted 1} 0.29e-6 0.02
+near_relative "slope's time constant" {lindex $fitted 2} 0.21e-6 0.03
+lassign [slewed 3.2e-6 0.195 -0.29e-6 0.21e-6] times gains
+near_relative "slope share of the other sign" {lindex [fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 $samples] 1} -0.29e-6 0.02
+lassign [slewed 3.2e-6 -0.1 0.15e-6 0.4e-6] times gains
+near_relative "falling supply share" {lindex [fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 $samples] 0} -0.1 0.01
+refuses "sample times out of order" {fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 {6e-6 4.9e-6 14.9e-6 16e-6}} "*ascend*"
+refuses "three sample times" {fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 {4.9e-6 6e-6 14.9e-6}} "*four sample times*"
+refuses "samples beyond the record" {fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 {4.9e-6 6e-6 14.9e-6 30e-6}} "*outside*"
+refuses "no gain" {fit::slewing_gain $times $gains 0 0.3 0.3e6 $samples} "*positive gain*"
+
 finish

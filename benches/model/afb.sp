@@ -2,7 +2,7 @@ model bench: feedback amplifier and gm4, N1 and VOUT held at the core's levels
 .include "@HEADER@"
 .include "@NETLIST@"
 
-Vin vin 0 {vdd}
+Vin vin 0 dc {vdd} ac 0
 Xbias vin 0 vin vin vin ib_afb vin ldo_bias
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
@@ -27,6 +27,13 @@ alter vsnsi acmag = 0
 alter vn1 acmag = 1
 ac dec 1 1k 1meg
 wrdata afb_n1_ac.data v(xafb.x) i(vn1) i(vout)
+
+* supply into X, N1 and VOUT, N1 and VOUT held
+alter vn1 acmag = 0
+alter vin acmag = 1
+ac dec 1 1k 1meg
+wrdata afb_vin_ac.data v(xafb.x) i(vn1) i(vout)
+alter vin acmag = 0
 
 * X's range
 dc vsnsi 0.4 0.6 10m

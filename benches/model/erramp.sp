@@ -2,7 +2,7 @@ model bench: error amplifier, N1 and VG held at the core's levels
 .include "@HEADER@"
 .include "@NETLIST@"
 
-Vin vin 0 {vdd}
+Vin vin 0 dc {vdd} ac 0
 Xbias vin 0 vin ib_ea ib_cs vin vin ldo_bias
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
@@ -34,6 +34,13 @@ alter vn1 acmag = 0
 alter vvg acmag = 1
 ac dec 1 1k 1meg
 wrdata erramp_vg_ac.data i(vvg)
+
+* supply into N1 and VG, both held
+alter vvg acmag = 0
+alter vin acmag = 1
+ac dec 1 1k 1meg
+wrdata erramp_vin_ac.data i(vn1) i(vvg)
+alter vin acmag = 0
 
 * first stage's limits
 dc vinp 0.4 0.6 10m
