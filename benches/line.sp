@@ -4,8 +4,8 @@ tahr_ldo line transient
 .param iload=10m cload=100p plot=0
 .csparam plots={plot}
 
-* VIN 1.65 -> 1.95 -> 1.65 V, each edge in 1 us
-Vin vin 0 pwl(0 1.65 10u 1.65 11u 1.95 30u 1.95 31u 1.65 50u 1.65)
+* VIN from the corner's supply to 1.65 V, then 1.65 -> 1.95 -> 1.65 V, each edge in 1 us
+Vin vin 0 pwl(0 {vdd} 2u {vdd} 3u 1.65 10u 1.65 11u 1.95 30u 1.95 31u 1.65 50u 1.65)
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
 
