@@ -103,9 +103,9 @@ SHEET_RUNS := build/sheet
 SHEET_PLOTS := doc/plots
 SHEET_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 NEED_GNUPLOT = @command -v gnuplot >/dev/null || { echo "$@: gnuplot is missing (apt-get install gnuplot-nox)"; exit 1; }
-.PHONY: datasheet-plots sheet-step sheet-loop sheet-wake sheet-iq sheet-layout
+.PHONY: datasheet-plots sheet-step sheet-loop sheet-wake sheet-iq sheet-layout sheet-psr sheet-line
 
-datasheet-plots: sheet-step sheet-loop sheet-wake sheet-iq sheet-layout
+datasheet-plots: sheet-step sheet-loop sheet-wake sheet-iq sheet-layout sheet-psr sheet-line
 
 # load step at the undershoot's worst corner, ss_hot and 1.65 V
 sheet-step: build
@@ -142,6 +142,28 @@ sheet-iq: build
 	tclsh benches/sweep.tcl $(SHEET_RUNS)/iq.log iq iq_ua temp $(SHEET_RUNS)/iq_temp.txt
 	tclsh benches/plot.tcl -points $(SHEET_RUNS)/iq_temp.txt $(SHEET_PLOTS)/iq_temp.png \
 		"iq: tt, 1.8 V, no load" "temperature (C)" "quiescent current (uA)"
+
+# supply rejection and line step at 10 mA into 100 pF: the extracted core at tt and its
+# worst corner (ss_hot for rejection, ss_cold for the line step), the model fitted at each
+comma := ,
+space := $(subst ,, )
+SHEET_PSR_CORNERS := tt ss_hot
+SHEET_LINE_CORNERS := tt ss_cold
+sheet-psr: build
+	$(NEED_GNUPLOT)
+	signoff sim signoff/ldo.toml psr --corner $(subst $(space),$(comma),$(SHEET_PSR_CORNERS)) \
+		--at iload=10m --at cload=100p --at plot=1 -j 2 --out $(SHEET_RUNS)/psr
+	signoff sim signoff/ldo.toml model --corner $(subst $(space),$(comma),$(SHEET_PSR_CORNERS)) -j 2 \
+		--out $(SHEET_RUNS)/psr-model
+	tclsh benches/model_records.tcl sheet-psr $(SHEET_RUNS)/psr $(SHEET_RUNS)/psr-model $(SHEET_PSR_CORNERS)
+
+sheet-line: build
+	$(NEED_GNUPLOT)
+	signoff sim signoff/ldo.toml line --corner $(subst $(space),$(comma),$(SHEET_LINE_CORNERS)) \
+		--at iload=10m --at plot=1 -j 2 --out $(SHEET_RUNS)/line
+	signoff sim signoff/ldo.toml model --corner $(subst $(space),$(comma),$(SHEET_LINE_CORNERS)) -j 2 \
+		--out $(SHEET_RUNS)/line-model
+	tclsh benches/model_records.tcl sheet-line $(SHEET_RUNS)/line $(SHEET_RUNS)/line-model $(SHEET_LINE_CORNERS)
 
 # the drawn core cells
 sheet-layout: layout

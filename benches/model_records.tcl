@@ -1,16 +1,23 @@
 # Model records: supply rejection, load-step family, line step
 
-if {[llength $argv] != 2 || [lindex $argv 0] ni {psr loadsteps linestep}} {
-    puts "usage: tclsh benches/model_records.tcl psr|loadsteps|linestep PARAMETERS"
+set usage "usage: tclsh benches/model_records.tcl psr|loadsteps|linestep PARAMETERS\n       tclsh benches/model_records.tcl sheet-psr|sheet-line CORE_RUNS MODEL_RUNS CORNER..."
+set record [lindex $argv 0]
+if {$record in {psr loadsteps linestep} && [llength $argv] == 2} {
+    set parameters [file normalize [lindex $argv 1]]
+    set needed [list $parameters]
+} elseif {$record in {sheet-psr sheet-line} && [llength $argv] >= 4} {
+    lassign $argv - core_runs model_runs
+    set corners [lrange $argv 3 end]
+    set needed {}
+} else {
+    puts $usage
     exit 1
 }
-lassign $argv record parameters
 set root [pwd]
-set parameters [file normalize $parameters]
 set osdi [file join $root build model tahr_ldo.osdi]
 set folder [file join $root build records model]
 set plots [file join $root doc plots]
-foreach path [list $parameters $osdi] {
+foreach path [concat $needed [list $osdi]] {
     if {![file readable $path]} {
         puts "model records: $path is missing"
         exit 1
@@ -55,6 +62,33 @@ proc simulate {template name substitutions} {
         }
     }
     return $figures
+}
+
+# the one run folder of a bench at a corner and point, from a signoff sim --out folder
+proc run_folder {runs bench corner point} {
+    set found [glob -nocomplain -types d [file join $runs spec $bench ${corner}_$point*]]
+    if {[llength $found] != 1} {
+        error "[llength $found] run folders of $bench at $corner, $point under $runs"
+    }
+    lindex $found 0
+}
+
+# a corner's fitted model card and its supply, from the model bench's run folder
+proc corner_model {runs corner} {
+    set card [file normalize [file join $runs spec model $corner tahr_ldo_fit.spice]]
+    set header [file join $runs spec model $corner header.spice]
+    foreach path [list $card $header] {
+        if {![file readable $path]} {
+            error "no $path: run the model bench at $corner first"
+        }
+    }
+    set handle [open $header]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.param vdd=(\S+)\s*$} $text -> supply] || ![string is double -strict $supply]} {
+        error "$header gives no supply"
+    }
+    list $card $supply
 }
 
 proc plot {name lines} {
@@ -129,9 +163,57 @@ set status [catch {
                 "set terminal pngcairo size 640,400 font 'sans,9'" \
                 "set output '$plots/model_linestep.png'" \
                 "set title 'VOUT, VIN 1.65 -> 1.95 -> 1.65 V in 1 us, 100 pF, model at tt' noenhanced" \
-                "set grid" "set xlabel 'time (us)'" "set ylabel 'VOUT (V)'" "set xrange \[15:100\]" \
+                "set grid" "set xlabel 'time (us)'" "set ylabel 'VOUT (V)'" "set xrange \[8:50\]" \
                 "set key bottom right noenhanced" \
                 "plot [join $curves {, }]"]
+        }
+        sheet-psr {
+            # VOUT/VIN at 10 mA into 100 pF, transistors and model, at each corner
+            set curves {}
+            foreach corner $corners {
+                set data [file join [run_folder $core_runs psr $corner cload_100p_iload_10m] psr.data]
+                if {![file readable $data]} {
+                    error "no $data: run the psr bench with plot=1"
+                }
+                lappend curves "'$data' every ::1 using 1:2 with lines lw 2 title 'transistors, $corner'"
+                lassign [corner_model $model_runs $corner] parameters vdd
+                set figures [simulate psr sheet_psr_$corner [list @LOAD@ 10m @CLOAD@ 100p]]
+                puts [format "model psr at %s, %.2f V: %7.1f dB at 100 kHz" $corner $vdd [dict get $figures psr_100khz_db]]
+                lappend curves "'$folder/sheet_psr_$corner.data' using 1:2 with lines dt 2 title 'model, $corner'"
+            }
+            plot supply_psr [list \
+                "set terminal pngcairo size 640,400 font 'sans,9'" \
+                "set output '$plots/supply_psr.png'" \
+                "set title 'Supply to output, 10 mA into 100 pF: extracted core and model' noenhanced" \
+                "set logscale x" "set grid" "set xlabel 'frequency (Hz)'" "set ylabel 'VOUT/VIN (dB)'" \
+                "set key bottom right noenhanced" \
+                "plot [join $curves {, }]"]
+        }
+        sheet-line {
+            # VOUT on 1.65 -> 1.95 -> 1.65 V in 1 us at 10 mA into 100 pF, at each corner
+            set curves {}
+            foreach corner $corners {
+                set data [file join [run_folder $core_runs line $corner iload_10m] line.data]
+                if {![file readable $data]} {
+                    error "no $data: run the line bench with plot=1"
+                }
+                lappend curves "'$data' every ::1 using (\$1*1e6):2 with lines lw 2 title 'transistors, $corner'"
+                lassign [corner_model $model_runs $corner] parameters vdd
+                set figures [simulate linestep sheet_line_$corner [list @LOAD@ 10m @CLOAD@ 100p]]
+                puts [format "model line step at %s: VOUT %+.2f mV on the rise, %+.2f mV on the fall" $corner \
+                    [dict get $figures line_rise_mv] [expr {-[dict get $figures line_dip_mv]}]]
+                lappend curves "'$folder/sheet_line_$corner.data' using (\$1*1e6):2 with lines dt 2 title 'model, $corner'"
+            }
+            plot supply_line [list \
+                "set terminal pngcairo size 720,400 font 'sans,9'" \
+                "set output '$plots/supply_line.png'" \
+                "set multiplot layout 1,2 title 'VOUT, VIN 1.65 -> 1.95 -> 1.65 V in 1 us at 10 us and 30 us, 10 mA into 100 pF: extracted core and model' noenhanced" \
+                "set grid" "set xlabel 'time (us)'" "set ylabel 'VOUT (V)'" "set yrange \[1.355:1.435\]" \
+                "set title 'VIN rising'" "set xrange \[9.5:13.5\]" "unset key" \
+                "plot [join $curves {, }]" \
+                "set title 'VIN falling'" "set xrange \[29.5:33.5\]" "set key bottom right noenhanced" \
+                "plot [join $curves {, }]" \
+                "unset multiplot"]
         }
     }
 } message]

@@ -1,7 +1,7 @@
 model record: line step on the model
 .include "@PARAMETERS@"
 
-Vin vin 0 pwl(0 1.65 20u 1.65 21u 1.95 60u 1.95 61u 1.65 100u 1.65)
+Vin vin 0 pwl(0 1.65 10u 1.65 11u 1.95 30u 1.95 31u 1.65 50u 1.65)
 Vref vref_src 0 0.5
 Rref vref_src vref 10k
 Nldo vin 0 vout vref vin vin vin fb n1 x vg tahr_ldo_fit
@@ -12,11 +12,11 @@ Iload vout 0 dc @LOAD@
 pre_osdi @OSDI@
 save v(vout) v(vin)
 set wr_singlescale
-tran 5n 100u 0 5n
-meas tran before_up avg v(vout) from=15u to=20u
-meas tran high max v(vout) from=20u to=60u
-meas tran before_down avg v(vout) from=55u to=60u
-meas tran low min v(vout) from=60u to=100u
+tran 5n 50u 0 5n
+meas tran before_up avg v(vout) from=8u to=10u
+meas tran high max v(vout) from=10u to=30u
+meas tran before_down avg v(vout) from=28u to=30u
+meas tran low min v(vout) from=30u to=50u
 let rise_mv = (high - before_up)*1e3
 let dip_mv = (before_down - low)*1e3
 let line_mv = (before_down - before_up)*1e3
