@@ -101,6 +101,8 @@ OpenROAD flow.
 | wake | EN to VOUT within 2 %, 1 mA | <= 20 us | 11.4 us | ss_hot, 1.65 V | wake | extracted | met |
 | startup | bias enable to reference current settled | <= 3 us | 1.18 us | ss_cold | startup | schematic (ldo_bias) | met |
 | model | model's undershoot against the transistors' | -20 to 20 % | -9.6 % | ss_cold | model | model against extracted core | met |
+| model_psr (own) | model's VOUT/VIN at 100 kHz against the transistors', 0.1 and 10 mA, 100 pF | -3 to 3 dB | +0.72 dB | ss_cold | model | model against extracted core | met |
+| model_line (own) | model's line step against the transistors', both edges, 1 and 10 mA, 100 pF | -20 to 20 % | -13.5 % | ss_cold, 10 mA, VIN falling | model | model against extracted core | met |
 | seq_failures | sequencer bench, failed checks | 0 | 0 | tt | seq_bench | RTL in d_cosim around the model | met |
 | seq_checks | sequencer bench, checks made | >= 10 | 12 | tt | seq_bench | RTL in d_cosim around the model | met |
 | seq_reset | unknown outputs after reset in Icarus | 0 | 0 | tt | seq_reset | RTL and routed netlist | met |
@@ -109,6 +111,10 @@ OpenROAD flow.
 | seq_route | violations after routing | 0 | 0 | detailed routing | seq_flow | routed | met |
 | pgood_valid (own) | PGOOD after VOUT is within 2 %, 1 and 10 mA | >= 0 us | 14.1 us | ss_hot, 1 mA, 1.65 V | wake | extracted | met |
 | wake_peak (own) | highest VOUT on a wake, no load and 1 mA | <= 1.47 V | 1.426 V | ff_hot, no load, 1.95 V | wake | extracted | met |
+
+The rows model_psr and model_line were added after that run. Their figures
+come from `signoff sim signoff/ldo.toml model --corner
+tt,ss_cold,ss_hot,ff_hot -j 2` on 2026-12-23, on the same netlist.
 
 function_typ is open: with the load ramped in 50 us from no load, VOUT dips at
 the start of the ramp, and three recorded attempts (doc/design_failures.md)
@@ -194,25 +200,85 @@ only, and gives each of these runs up to 60 minutes. The current is 48.3 uA at
 -40 C, 55.5 uA at 27 C and 63.4 uA at 105 C. Note that the 60 uA limit
 applies at 27 C alone, so the hot figure is above it without missing a row.
 
-### Line transient
-
-`make model-linestep` steps VIN from 1.65 to 1.95 V and back, each in 1 us, at
-1 and 10 mA into 100 pF, on the Verilog-A model with its tt parameters (model,
-not transistors). VOUT rises 56.9 mV at 1 mA and 55.4 mV at 10 mA on the
-rising step, and dips 48.2 and 47.9 mV on the return.
-
-![line transient, model](plots/model_linestep.png)
-
 ### Power-supply rejection against frequency
 
-`make model-psr` runs an .ac of VOUT against VIN on the Verilog-A model with
-its tt parameters at 1.8 V, 0.1 and 10 mA, 10 and 100 pF (model, not
-transistors). The rejection is -95 dB at 1 kHz and -41 to -44 dB at 100 kHz,
-and it is lost near 2 to 10 MHz, where VOUT follows VIN (up to +2 dB). The
-model refers N1 and X to ground, where the transistors' stages follow VIN, so
-take its figure below 100 kHz as an upper bound.
+![power-supply rejection, extracted core and model](plots/supply_psr.png)
 
-![power-supply rejection, model](plots/model_psr.png)
+`make sheet-psr`, from `signoff sim signoff/ldo.toml psr --corner tt,ss_hot
+--at iload=10m --at cload=100p --at plot=1`: extracted core, VOUT against VIN
+from an .ac run at 10 mA into 100 pF, at tt and at ss_hot, where the rejection
+at 100 kHz is least. The dashed curves are the Verilog-A model with the
+parameters that the model bench fits at the same corner (`signoff sim
+signoff/ldo.toml model`). The rejection falls by 20 dB a decade from about
+100 Hz, as the loop gain does, and is lost above a few MHz.
+
+The table comes from `signoff sim signoff/ldo.toml psr --corner
+tt,ss_cold,ss_hot,ff_hot --at iload=100u,10m --at cload=10p,100p -j 2`
+(extracted core, at each corner's own supply), in dB of VOUT/VIN. Peak is
+the highest value between 10 Hz and 100 MHz.
+
+| corner | load, capacitance | 10 Hz | 100 kHz | 1 MHz | peak |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 0.1 mA, 10 pF | -85.2 | -24.6 | -10.4 | -1.8 |
+| tt, 1.8 V | 0.1 mA, 100 pF | -85.2 | -24.6 | -8.8 | -5.0 |
+| tt, 1.8 V | 10 mA, 10 pF | -85.5 | -24.6 | -11.1 | +2.8 |
+| tt, 1.8 V | 10 mA, 100 pF | -85.5 | -24.6 | -11.1 | +3.5 |
+| ss_cold, 1.65 V | 0.1 mA, 10 pF | -74.3 | -23.5 | -9.6 | -0.6 |
+| ss_cold, 1.65 V | 0.1 mA, 100 pF | -74.3 | -23.5 | -8.0 | -3.9 |
+| ss_cold, 1.65 V | 10 mA, 10 pF | -74.5 | -23.5 | -9.5 | +2.4 |
+| ss_cold, 1.65 V | 10 mA, 100 pF | -74.5 | -23.5 | -9.5 | +2.8 |
+| ss_hot, 1.65 V | 0.1 mA, 10 pF | -80.3 | -22.6 | -10.1 | -1.7 |
+| ss_hot, 1.65 V | 0.1 mA, 100 pF | -80.3 | -22.6 | -8.2 | -5.6 |
+| ss_hot, 1.65 V | 10 mA, 10 pF | -80.6 | -22.5 | -9.5 | +2.2 |
+| ss_hot, 1.65 V | 10 mA, 100 pF | -80.6 | -22.5 | -9.4 | +2.6 |
+| ff_hot, 1.95 V | 0.1 mA, 10 pF | -86.2 | -27.8 | -11.4 | -2.9 |
+| ff_hot, 1.95 V | 0.1 mA, 100 pF | -86.2 | -27.8 | -10.0 | -5.9 |
+| ff_hot, 1.95 V | 10 mA, 10 pF | -87.1 | -27.8 | -12.3 | +3.0 |
+| ff_hot, 1.95 V | 10 mA, 100 pF | -87.1 | -27.8 | -12.3 | +3.9 |
+
+At 10 mA into 100 pF, VOUT follows VIN within 3 dB from about 4 to 45 MHz
+and moves more than VIN from 5 to 20 MHz (+3.5 dB at 10 MHz at tt). If your
+supply carries ripple in that band, filter it before VIN.
+
+### Line transient
+
+![line transient, extracted core and model](plots/supply_line.png)
+
+`make sheet-line`, from `signoff sim signoff/ldo.toml line --corner
+tt,ss_cold --at iload=10m --at plot=1`: extracted core, 10 mA into 100 pF, VIN
+stepped from 1.65 to 1.95 V at 10 us and back at 30 us, each edge in 1 us, at
+tt and at ss_cold, where the dip is largest. The dashed curves are the model
+fitted at the same corner. The left panel shows the rising edge, the right one
+the falling edge.
+
+The table comes from `signoff sim signoff/ldo.toml line --corner
+tt,ss_cold,ss_hot,ff_hot --at iload=1m,10m -j 2` (extracted core, 100 pF).
+Each figure is the peak deviation of VOUT from its level settled before the
+edge, signed as VOUT moves: VOUT rises when VIN rises and dips when VIN falls.
+The bench starts at the corner's own supply and moves VIN to 1.65 V before the
+first edge.
+
+| corner | load | VIN rising (mV) | VIN falling (mV) |
+|---|---|---|---|
+| tt | 1 mA | +25.5 | -32.9 |
+| tt | 10 mA | +25.4 | -33.5 |
+| ss_cold | 1 mA | +28.1 | -40.7 |
+| ss_cold | 10 mA | +28.1 | -41.3 |
+| ss_hot | 1 mA | +32.3 | -38.7 |
+| ss_hot | 10 mA | +32.1 | -39.6 |
+| ff_hot | 1 mA | +18.9 | -22.8 |
+| ff_hot | 10 mA | +18.6 | -23.4 |
+
+In the plotted runs VOUT is back within 1 mV of its level 0.6 to 0.8 us
+after the end of each edge. The settled output at 1.95 V differs
+from that at 1.65 V by less than 0.03 mV at every corner and load.
+
+The psr and line benches are records that no row judges. `signoff run` does
+not run them (it notes them as not run because no row uses them), so CI
+gives neither of these tables. Rerun the commands above after a change to the
+core. The model's agreement with both benches is judged in CI by the rows
+model_psr and model_line, whose transistor side the model bench simulates
+itself.
 
 ## Layout
 
