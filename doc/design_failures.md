@@ -282,6 +282,46 @@ ringing with no setting that met both at every corner. A boost of
 5 x (1 uA - I(XS3)) through a diode on U and a 1:5 mirror gives 64 to 89 mV
 of overshoot and at most three turns of 20 mV after either edge.
 
+## Model's supply path
+
+Figures in this section are from the model bench (`signoff sim signoff/ldo.toml
+model`) against the core with the three drawn cells extracted.
+
+### Stages resting on ground
+The first model referred N1's and X's rest levels, and VG's conductance, to
+ground. At tt and 10 mA its VOUT/VIN at 100 kHz was -43.5 dB against the
+core's -24.6 dB, and its line step +55.4/-47.9 mV against +25.4/-33.5 mV. The
+return ratio of both loops at the divider tap was 43.8 dB on the model and
+45.1 dB on the core at 100 kHz, so the loop gain did not explain it. With N1
+held by ground, the model's stage 2 kept VG on VIN without any current from
+the first stage, which hid the rejection that the core loses in charging
+N1's capacitance to ground (mostly Cm) as N1 follows VIN. On a line step the
+same held N1 moved VIN - N1 into gm4 and stage 2. The rest levels of N1, VG,
+X and the slew path's sense node are now taken from VIN, and stage 2 swings
+on VIN - N1.
+
+### N1's supply coupling read at 1 MHz
+The first fit of N1's capacitance to VIN used the same 1 MHz point as C1 and
+gave 0.101 pF of its 0.123 pF. PSR at 100 kHz then came within 1.5 dB at tt
+(-23.1 against -24.6 dB), but the line step rose 32.8 mV against 25.4 mV
+(+29 %). The folded cascode's share of VIN into N1 falls from 37 fF at
+100 kHz to 25 fF at 1 MHz, because its inner nodes turn the coupling, and a
+1 us edge sits near 100 kHz. Read at 100 kHz it gives 0.114 pF: tt +0.59 dB
+and +16.5 %.
+
+### A symmetric line step at ss_cold
+With the coupling read at 100 kHz, the model's line step was symmetric
+(+33.9/-33.5 mV at ss_cold, 10 mA) while the core's is not (+28.1/-41.3 mV):
+line_err_pct was 20.5 % at ss_cold, 16.5 % at tt, 14.6 % at ss_hot and
+13.1 % at ff_hot. The error amplifier alone, held on VIN under the same 1 us
+edges, shows the cause: its gm1 rises to 3.58 uS at the end of the rising
+edge against 3.28 uS settled at 1.95 V, and falls to 2.84 uS at the end of
+the falling edge against 3.08 uS at 1.65 V (tt), settling in 0.21 us, because
+its bias nodes trail VIN. A model with one gm1 can at best split a ratio of
+1.46 into +-18.8 %. gm1 now moves with VIN's level and slope (kv1, kr1, t_r1,
+fitted from that block run): +7.7 % at tt, -13.5 % at ss_cold, +5.5 % at
+ss_hot and +8.5 % at ff_hot, with PSR within 0.72 dB at every corner.
+
 ## Sequencer
 
 ### Clock running in sleep drew 90 to 150 nA

@@ -30,9 +30,20 @@ The first stage drives N1 with gm1 (FB - VREF), saturating at its tail current (
 `i1_down`), into R1 and C1 about N1's rest level `vn1`. The reference is multiplied by the
 soft-start state, so VOUT ramps up after PASS_EN.
 
-The class-AB second stage drives VG. Above `vn1` its pull-up saturates at `i2_up` with slope
-gm2. Below `vn1` its sink grows along the device law (below) from its rest current `i2`, so
-its pull-down current is unbounded in the way the transistor's is. R2 loads VG.
+N1, VG and the sense node of the slew path rest on levels taken from VIN, as in the
+transistors, where PMOS loads, mirrors and gates tie them to VIN. Each rest level is the
+one fitted at `vin_fit` and moves by a share of VIN's excursion from it: N1's by `k1`,
+VG's by `kvg` and X's by `kx`. Of N1's capacitance C1, the part `c1_vin` sits on VIN and
+the rest on ground. gm1 moves with VIN's level by `kv1` per volt and with VIN's slope by
+`kr1` per V/s, lagged by `t_r1`, because the first stage's bias nodes trail a moving VIN.
+Its share of a 0.3 V/us edge is about 9 % at tt, larger on a rising edge than gm1's static
+value and smaller on a falling one, which is why the line step dips more than it rises.
+
+The class-AB second stage drives VG from its input device on VIN, so its swing is taken
+from VIN - N1 against its rest value `vin_fit - vn1`. On the pull-up side it saturates at
+`i2_up` with slope gm2. On the pull-down side its sink grows along the device law (below)
+from its rest current `i2`, so its pull-down current is unbounded in the way the
+transistor's is. R2 loads VG.
 
 The pass device Mp carries I = is3 ln²(1 + exp((Vsg - vt3)/(2 nut3))), an EKV interpolation
 from weak to strong inversion, scaled by its output resistance `ro` about the fitted
@@ -45,11 +56,14 @@ of its range (`x_low`, `x_high`), into rv and X's own capacitance. That capacita
 that, with Cm to a still N1, the pole falls at `av_pole`. Cm couples X into N1.
 
 gm4 sources the device law's current (is4, vt4, nut4, gated by VIN - N1) into VOUT, in phase
-with N1 → VG → VOUT, and a fixed sink `i4_return` takes its DC current back.
+with N1 → VG → VOUT, and a fixed sink `i4_return` takes its DC current back. `g4_vin` adds
+the part of that current that follows VIN with N1 held (gm4's output conductance and the
+sink's bias).
 
 The slew path senses VOUT through Ca into Ra, and M14's pull-down on VG grows exponentially
 with the sensed drop: `i_sre` at `drop_sre`, tenfold every `v_sre × ln 10`, up to about
-`i_sre_max`.
+`i_sre_max`. Ra returns to a level that follows VIN, so VIN rising faster than Ra·Ca
+allows is sensed as a drop too.
 
 BIAS_EN starts a bias state with time constant `t_bias`. AMP_EN then enables both amplifiers,
 Av, gm4 and the slew path, and PASS_EN the pass gate and the soft start (`t_soft`). While
@@ -87,6 +101,13 @@ schematics, ldo_erramp, ldo_afb and ldo_sre as extracted layouts).
 | is4, vt4, nut4 | 30 uA, 0.96 V, 43 mV | ldo_afb: gm4 (0.36 mS at 23 uA) and the current 0.3 V below N1's rest |
 | i4_return | 28 uA | ldo_afb, N1 at VIN: what is left is the return sink |
 | ca, ra | 0.38 pF, 1.27 MOhm | ldo_sre, VOUT driven: Ca, and the corner where VOUT's admittance turns resistive |
+| vin_fit | 1.8 V | the corner's supply, at which every block was held |
+| k1 | 1.08 | ldo_erramp, N1 and VG held, VIN driven: N1's current at 1 kHz times R1 |
+| c1_vin | 0.114 pF | ldo_erramp and ldo_afb, N1 held, VIN driven: N1's current at 100 kHz, less what Cm carries from X |
+| kvg | 0.24 | ldo_erramp, VIN driven: VG's current at 1 kHz with gm2's part removed, times R2 |
+| kx | 0.016 | ldo_afb, N1 and VOUT held, VIN driven: X at 1 kHz |
+| g4_vin | 1.8 uS | ldo_afb, VIN driven: VOUT's current at 1 kHz less gm4 |
+| kv1, kr1, t_r1 | 0.195 /V, 0.29 us, 0.21 us | ldo_erramp, N1 and VG riding on VIN, VIN 1.65 → 1.95 → 1.65 V in 1 us edges: gm1 settled at both ends, at the end of each edge, and its settling after the rising edge |
 | i_sre, drop_sre, v_sre, i_sre_max | 1 uA, 215 mV, 15 mV, 95 uA | ldo_sre, VOUT falling 0.4 V in 200 ns: M14's current against the sensed drop |
 
 ## Agreement with the transistors
@@ -102,9 +123,38 @@ The specification allows 20 %.
 | ss_hot | 127.4 | 120.4 | -5.5 |
 | ff_hot | 111.4 | 103.9 | -6.7 |
 
-These come from `signoff sim signoff/ldo.toml model --corner C` for each corner, with the
-transistor core simulated from the schematics of ldo_bias and ldo_pass and the extracted
-layouts of the three drawn cells. A corner takes about 30 s.
+The bench then runs ldo_core and the model side by side on the supply. An .ac from VIN
+gives VOUT/VIN at 100 kHz at 0.1 and 10 mA into 100 pF, and psr_err_db is the model's
+figure less the transistors', the larger of the two. A line step, 1.65 → 1.95 → 1.65 V with
+1 us edges at 1 and 10 mA into 100 pF, gives the peak deviation of VOUT after each edge,
+signed as VOUT moves, and line_err_pct is the model's against the transistors' in percent,
+the largest of the four. A figure of the wrong sign gives an error below -100 %. The rows
+model_psr (-3 to 3 dB) and model_line (-20 to 20 %) are the project's own.
+
+The bench also prints the return ratio of both loops broken together at the divider tap at
+100 kHz (core_loop_100k_*_db, model_loop_100k_*_db). On the transistors it is taken across
+a source between FB and FBI with SNS and SNSI joined to them. The model has one FB node, so
+its FB is held by a large capacitor and driven, and a copy of the fitted divider on a
+buffered VOUT gives the return. The two agree within 2.1 dB at every corner, so the loop was
+never the cause of the model's old supply error: with N1 resting on ground, the model's N1
+did not follow VIN and its stage 2 held VG without any help from the first stage, so its
+rejection read 19 dB too good, and its line step twice too large through gm4 and stage 2.
+
+| corner | undershoot, transistors / model (mV) | error (%) | PSR at 100 kHz, 10 mA, transistors / model (dB) | error (dB) | line step, 10 mA, rise and fall, transistors (mV) | model (mV) | error (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 110.3 / 102.5 | -7.1 | -24.6 / -24.0 | +0.59 | +25.4, -33.5 | +27.4, -32.0 | +7.7 |
+| ss_cold | 104.7 / 94.6 | -9.6 | -23.5 / -22.8 | +0.72 | +28.1, -41.3 | +29.5, -35.7 | -13.5 |
+| ss_hot | 127.4 / 120.4 | -5.5 | -22.5 / -22.0 | +0.56 | +32.1, -39.6 | +33.8, -38.5 | +5.5 |
+| ff_hot | 111.4 / 103.9 | -6.7 | -27.8 / -27.1 | +0.70 | +18.6, -23.4 | +20.2, -22.9 | +8.5 |
+
+The errors are the worst over both loads (and both edges for the line step), which is
+what the rows judge. The PSR at 0.1 mA differs from that at 10 mA by less than 0.1 dB. The
+return ratio at 100 kHz is 45.1 dB on the transistors and 43.8 dB on the model at tt and
+10 mA.
+
+These come from `signoff sim signoff/ldo.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`,
+with the transistor core simulated from the schematics of ldo_bias and ldo_pass and the
+extracted layouts of the three drawn cells. A corner takes about 40 s.
 
 ## Limits
 
@@ -120,3 +170,13 @@ seq_bench`, model at its default parameters, 1 mA, 100 pF) VOUT rises about 3 us
 PASS_EN, peaks near 1.72 V and rings before it settles, where the transistors' wake peaks at
 1.43 V at most (wake_peak row). Use the model's wake for the order of events and the settled
 level at PGOOD, not for its peak. Noise is not modelled.
+
+The supply path is fitted where its rows are judged. The VIN coupling of N1 is read at
+100 kHz (it falls by about a third towards 1 MHz, where the folded cascode's inner nodes
+turn it), and gm1's slope term at the 0.3 V/us of the line step, so supply edges much
+faster than 1 us, or ripple above a few MHz, are outside what was compared. The real part
+of the erramp's VIN coupling into N1 grows with frequency, and the model keeps only its
+value at 1 kHz. At rest the model's VG conductance carries a small DC current that stage 2
+makes up, so the model's VIN - N1 sits about 10 mV below the transistors'. The bench stops
+with an error if N1's capacitance to VIN comes out larger than its whole capacitance,
+because the model would then put a negative capacitance on N1.
