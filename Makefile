@@ -98,6 +98,17 @@ pz:
 	signoff sim records/ldo_records.toml afb_pole --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.65,1.95 \
 		--at iload=10m --at cload=10p -j 2 --out build/records/pz
 
+# supply rejection and line step of the extracted core at every corner: records, judged by
+# no row, that `signoff run` leaves out
+.PHONY: supply-records
+supply-records: build
+	status=0; \
+	signoff sim signoff/ldo.toml psr --corner tt,ss_cold,ss_hot,ff_hot --at iload=100u,10m --at cload=10p,100p \
+		-j 2 --out build/records/psr || status=1; \
+	signoff sim signoff/ldo.toml line --corner tt,ss_cold,ss_hot,ff_hot --at iload=1m,10m -j 2 \
+		--out build/records/line || status=1; \
+	exit $$status
+
 # datasheet curves, each from one named run, into doc/plots (committed)
 SHEET_RUNS := build/sheet
 SHEET_PLOTS := doc/plots

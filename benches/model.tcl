@@ -140,7 +140,10 @@ set status [catch {
     simulate erramp_ramp [list @VSG_N1@ [expr {$vin - $vn1_light}] @VSG_VG@ [expr {$vin - $vg_light}]]
     set rows [table erramp_ramp]
     lassign [fit::slewing_gain [fit::column $rows 0] [fit::column $rows 1] $gm1 0.3 0.3e6 {4.9e-6 6e-6 14.9e-6 16e-6}] kv1 kr1 t_r1
-    positive_value t_r1 $t_r1
+    if {$t_r1 == 0} {
+        puts "model: gm1 has no share of VIN's slope; its lag is left at 10 ns"
+        set t_r1 10e-9
+    }
 
     # feedback amplifier and gm4
     simulate afb $common

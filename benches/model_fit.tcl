@@ -380,6 +380,10 @@ proc fit::slewing_gain {times gains gain step slope samples} {
     }
     set kv [expr {($at(high) - $at(low))/($step*$gain)}]
     set kr [expr {(($at(rising) - $at(high)) - ($at(falling) - $at(low)))/(2*$gain*$slope)}]
+    # a slope share under 0.1 % of the gain has no settling to time: tau is then 0
+    if {abs($at(rising) - $at(high)) < 1e-3*$gain} {
+        return [list $kv $kr 0.0]
+    }
     set after {}
     set values {}
     foreach t $times value $gains {

@@ -186,6 +186,10 @@ lassign [slewed 3.2e-6 0.195 -0.29e-6 0.21e-6] times gains
 near_relative "slope share of the other sign" {lindex [fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 $samples] 1} -0.29e-6 0.02
 lassign [slewed 3.2e-6 -0.1 0.15e-6 0.4e-6] times gains
 near_relative "falling supply share" {lindex [fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 $samples] 0} -0.1 0.01
+lassign [slewed 3.2e-6 0.195 0.0 0.21e-6] times gains
+set fitted [fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 $samples]
+near "no slope share" {lindex $fitted 1} 0.0 1e-12
+near "no slope share, no time constant" {lindex $fitted 2} 0.0 1e-15
 refuses "sample times out of order" {fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 {6e-6 4.9e-6 14.9e-6 16e-6}} "*ascend*"
 refuses "three sample times" {fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 {4.9e-6 6e-6 14.9e-6}} "*four sample times*"
 refuses "samples beyond the record" {fit::slewing_gain $times $gains 3.2e-6 0.3 0.3e6 {4.9e-6 6e-6 14.9e-6 30e-6}} "*outside*"

@@ -101,6 +101,7 @@ outside its specification.
 | `make crossings` | step, loop and shutdown at the crossings of the specification's ranges beyond the locked corners (about 13 minutes) |
 | `make iq-breakdown` | quiescent current of each block at tt, 1.8 V, 27 C, no load (a few seconds) |
 | `make datasheet-plots` | the datasheet's curves and layout pictures in doc/plots (`make sheet-step`, `sheet-loop`, `sheet-wake`, `sheet-iq`, `sheet-psr`, `sheet-line`, `sheet-layout` one at a time), needs gnuplot-nox and KLayout (about an hour, mostly sheet-iq) |
+| `make supply-records` | the extracted core's supply rejection (0.1 and 10 mA, 10 and 100 pF) and line step (1 and 10 mA, 100 pF) at every corner, the datasheet's two tables (under a minute) |
 | `make pz` | Av's pole against the inner loop's unity crossing, 10 mA, 10 pF, every corner and both supply ends (a few seconds) |
 | `make model-psr` | the model's supply rejection at 0.1 and 10 mA, 10 and 100 pF (doc/plots/model_psr.png) |
 | `make model-loadsteps` | the model's load steps from 0.1 mA to 1, 5 and 10 mA with edges of 100 ns, 1 us and 10 us, 10 and 100 pF (doc/plots/model_loadsteps.png) |

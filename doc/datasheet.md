@@ -214,7 +214,8 @@ signoff/ldo.toml model`). The rejection falls by 20 dB a decade from about
 
 The table comes from `signoff sim signoff/ldo.toml psr --corner
 tt,ss_cold,ss_hot,ff_hot --at iload=100u,10m --at cload=10p,100p -j 2`
-(extracted core, at each corner's own supply), in dB of VOUT/VIN. Peak is
+(extracted core, at each corner's own supply), in dB of VOUT/VIN. `make
+supply-records` runs it, and the line-step run below. Peak is
 the highest value between 10 Hz and 100 MHz.
 
 | corner | load, capacitance | 10 Hz | 100 kHz | 1 MHz | peak |
