@@ -117,9 +117,9 @@ set status [catch {
     set gm2 [positive_value gm2 [lindex [complex_at $rows $low 2] 0]]
     set rows [table erramp_vg_ac]
     set r2 [expr {1.0/[positive_value g2 [expr {-[lindex [complex_at $rows $low 1] 0]}]]}]
-    # N1's share of VIN from the cascodes' gates and wells, read at 100 kHz, where
-    # the supply rows are judged, because the folded cascode's inner nodes make it
-    # fall by a third towards 1 MHz
+    # supply into N1 and VG. N1's capacitance to VIN is read at 100 kHz, where the
+    # supply rows are judged, because the folded cascode's share of it falls by a
+    # third towards 1 MHz.
     set band 1e5
     set rows [table erramp_vin_ac]
     set k1 [expr {[lindex [complex_at $rows $low 1] 0]*$r1}]

@@ -131,6 +131,8 @@ signed as VOUT moves, and line_err_pct is the model's against the transistors' i
 the largest of the four. A figure of the wrong sign gives an error below -100 %. The rows
 model_psr (-3 to 3 dB) and model_line (-20 to 20 %) are the project's own.
 
+Each side's figures are printed too (core_psr_100k_light_db, model_line_down_heavy_mv and so
+on), where light is 0.1 mA for the rejection and 1 mA for the line step, and heavy is 10 mA.
 The bench also prints the return ratio of both loops broken together at the divider tap at
 100 kHz (core_loop_100k_*_db, model_loop_100k_*_db). On the transistors it is taken across
 a source between FB and FBI with SNS and SNSI joined to them. The model has one FB node, so
