@@ -31,10 +31,11 @@ The first stage drives N1 with gm1 (FB - VREF), saturating at its tail current (
 soft-start state, so VOUT ramps up after PASS_EN.
 
 N1, VG and the sense node of the slew path rest on levels taken from VIN, as in the
-transistors, where PMOS loads, mirrors and gates tie them to VIN. Each rest level is the
-one fitted at `vin_fit` and moves by a share of VIN's excursion from it: N1's by `k1`,
-VG's by `kvg` and X's by `kx`. Of N1's capacitance C1, the part `c1_vin` sits on VIN and
-the rest on ground. gm1 moves with VIN's level by `kv1` per volt and with VIN's slope by
+transistors, where PMOS loads, mirrors and gates tie them to VIN. Each rest level holds
+at `vin_fit`, where it was fitted, and moves by a share of VIN's excursion from it: N1's
+by `k1`, VG's by `kvg` and the sense node's by one. X rests on Av's NMOS mirror and moves
+by `kx` only. Of N1's capacitance C1, the part `c1_vin` sits on VIN and the rest on
+ground. gm1 moves with VIN's level by `kv1` per volt and with VIN's slope by
 `kr1` per V/s, lagged by `t_r1`, because the first stage's bias nodes trail a moving VIN.
 Its share of a 0.3 V/us edge is about 9 % at tt, larger on a rising edge than gm1's static
 value and smaller on a falling one, which is why the line step dips more than it rises.
