@@ -8,13 +8,16 @@ Xbias VIN VSS BIAS_EN IB_EA IB_CS IB_AFB IB_SRE ldo_bias
 Xamp VIN VSS AMP_EN IB_EA IB_CS FBI VREF N1 VG ldo_erramp
 
 * active feedback: Av from SNSI, Cm into N1, gm4 into VOUT
-Xafb VIN VSS AMP_EN IB_AFB SNSI VREF N1 VOUT ldo_afb
+* Av and the kick into FB start with the bias, so X has risen to its high level
+* while the amplifier still clamps N1 to VIN; started with AMP_EN, X rose 1.6 V
+* just after the clamp let go, and Cm lifted N1 0.37-0.47 V above VIN
+Xafb VIN VSS BIAS_EN IB_AFB SNSI VREF N1 VOUT ldo_afb
 
 * slew-rate enhancement on the pass gate
 Xsre VIN VSS AMP_EN IB_SRE VOUT VG ldo_sre
 
-* pass device and divider
-Xpass VIN VSS PASS_EN AMP_EN VG VOUT FB ldo_pass
+* pass device and divider, the kick into FB from BIAS_EN
+Xpass VIN VSS PASS_EN BIAS_EN VG VOUT FB ldo_pass
 
 * sense line from the divider tap to the feedback amplifier, 40 um of met1; Av senses
 * FB rather than VOUT, so its input sits at VREF, where the main loop holds it
