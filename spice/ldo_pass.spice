@@ -12,9 +12,10 @@ XMAN AMPB AMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=2000 l=0.25 nf=200 ad=290 as=290 pd=2060 ps=2060
 
 * widen Mp's gate-drain capacitance
-* 0.8 pF beside Cgd makes VG -> VOUT a Miller integrator above a few MHz, so the
-* inner loop crosses near a gm2/(Cgd + Cf) at every load; bottom plate on VOUT
-XCF VG VOUT sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* 1.5 pF beside Cgd makes VG -> VOUT a Miller integrator above a few MHz, so the
+* inner loop crosses near a gm2/(Cgd + Cf) at every load; 1.0 pF left the
+* active-feedback loop 45 deg at 500 uA, 100 pF; bottom plate on VOUT
+XCF VG VOUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * divider: 14 units of 24.9 kOhm (w 1.41 for the ratio's matching), 9 over 5
 XR1A VOUT R1A VSS sky130_fd_pr__res_high_po w=1.41 l=107

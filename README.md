@@ -42,8 +42,8 @@ flow times the routed, extracted design at both Liberty corners in one session
 (flow/seq_final.tcl writes each corner's worst slack). The least hold slack is
 on the synchroniser's second flop.
 
-Compensation totals 1.85 pF: Cm 0.1 pF, the Miller capacitor beside Mp's
-gate-drain 1.0 pF, the slew path's Ca 0.35 pF and the divider's MIM 0.3 pF.
+Compensation totals 2.25 pF: Cm 0.1 pF, the Miller capacitor beside Mp's
+gate-drain 1.5 pF, the slew path's Ca 0.35 pF and the divider's MIM 0.3 pF.
 
 Quiescent current by block, `make iq-breakdown` at tt, 1.8 V, no load:
 
