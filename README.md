@@ -27,18 +27,37 @@ power-good.
 
 ## Results
 
-The [datasheet](doc/datasheet.md) holds the electrical table: every row of the
-specification with its limit, worst figure, corner, run and source, from one
-full `signoff run signoff/ldo.toml` in a clean clone on 2026-12-23 (SIGNOFF
-OPEN: every row met but function_typ, which is listed in signoff/pending, and
-every planted fault caught). It also has the ports, the operating conditions,
-the wake sequence, the curves and the application notes. `signoff run` leaves
-the full table in build/signoff/ldo/spec/table.md.
+The headline rows below come from the full `signoff run signoff/ldo.toml` in
+a clean clone on 2026-12-23 (SIGNOFF OPEN: every row met but function_typ,
+which is listed in signoff/pending, and every planted fault caught), as the
+[datasheet](doc/datasheet.md) gives them under Electrical characteristics.
+Extracted means the extracted layouts of ldo_erramp, ldo_afb and ldo_sre with
+the schematics of ldo_bias and ldo_pass. The datasheet holds every row with its
+run, and the ports, operating conditions, wake sequence, curves and application
+notes. `signoff run` leaves the full table in build/signoff/ldo/spec/table.md.
 
-The sequencer's rows come from `make seq-flow` (OpenROAD-flow-scripts,
-sky130hd, 2 cores, about 3 minutes) and from `signoff sim signoff/ldo.toml
-seq_flow --corner tt` and `... seq_reset --corner tt`, run on 2026-12-23. The
-flow times the routed, extracted design at both Liberty corners in one session
+| row | limit | worst | corner | source |
+|---|---|---|---|---|
+| function | -2.5 to 2.5 % | -2.01 % | ss_hot | extracted |
+| function_typ | -1 to 1 % | -1.64 % (not met) | tt | extracted |
+| iq | <= 60 uA | 55.6 uA | tt | extracted, routed sequencer |
+| shutdown | <= 1 uA | 0.0020 uA | ff_hot | extracted, routed sequencer |
+| pm | >= 45 deg | 56.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | extracted |
+| pm_afb | >= 45 deg | 45.3 deg | ss_cold, 500 uA, 100 pF, 1.95 V | extracted |
+| gm | >= 10 dB | 13.6 dB | ff_hot, 50 uA, 100 pF, 1.65 V | extracted |
+| undershoot | <= 200 mV | 128 mV | ss_hot, 1.65 V | extracted |
+| overshoot | <= 200 mV | 89 mV | ss_cold, 1.65 V | extracted |
+| loadreg | -1 to 1 % | -0.0014 % | ff_hot | extracted |
+| accuracy | +-2.5 % | 1.65 % | ss_cold | extracted |
+| wake | <= 20 us | 11.4 us | ss_hot, 1.65 V | extracted |
+| startup | <= 3 us | 1.18 us | ss_cold | schematic (ldo_bias) |
+| model | -20 to 20 % | -9.6 % | ss_cold | model against extracted core |
+| seq_setup | >= 0 ns | 996.4 ns | slow Liberty | routed, extracted |
+| seq_hold | >= 0 ns | 0.196 ns | fast Liberty | routed, extracted |
+
+The sequencer's slack is timed by `make seq-flow` (OpenROAD-flow-scripts,
+sky130hd, 2 cores, about 3 minutes) on the routed, extracted design at both
+Liberty corners in one session, and the seq_flow bench reads it
 (flow/seq_final.tcl writes each corner's worst slack). The least hold slack is
 on the synchroniser's second flop.
 
@@ -108,15 +127,25 @@ outside its specification.
 
 The records run from records/ldo_records.toml, a configuration of their own
 outside signoff/, so that CI never runs them. It repeats the four locked
-corners and adds the crossings. Each target prints every figure of every run
-and fails when a run fails.
+corners and adds the crossings. It lists the same layouts as signoff/ldo.toml,
+so ldo_erramp, ldo_afb and ldo_sre are simulated from their extracted layouts
+and ldo_bias and ldo_pass from their schematics, and the targets build the
+layouts first. Each target prints every figure of every run and fails when a
+run fails.
 
 ### Crossings
 
-`make crossings` ran on 2026-12-23 on the repaired loop, with every leaf cell
-from its schematic (records/ldo_records.toml lists no layouts), the loop bench
-over the loads and capacitors of the pm row and the step bench at both supply
-ends where the corner leaves the supply free. Every run gave its figures.
+`make crossings` runs the loop bench over the loads and capacitors of the pm
+row and the step bench at both supply ends where the corner leaves the supply
+free, on the drawn cells' extracted layouts. A single loop run on them
+(`signoff sim records/ldo_records.toml loop --corner ff_cold --at iload=0 --at
+cload=100p --at vdd=1.65`, 2026-12-23) gave pm 51.4 deg, gm 11.1 dB and pm_afb
+61.1 deg, where the schematic run below has 48.0 deg for pm at the same point.
+
+The table below is the schematic run of 2026-12-23, made on the repaired loop
+before the records listed the layouts, with every leaf cell from its
+schematic. Every run gave its figures. It stands until the crossings are run
+again on the extracted cells.
 
 | corner | process, supply, temperature, passives | least pm_deg | least gm_db | least pm_afb_deg | worst undershoot, overshoot (100 pF) |
 |---|---|---|---|---|---|
@@ -228,11 +257,11 @@ about a minute.
 |---|---|
 | spice/ | leaf cells (ldo_bias, ldo_erramp, ldo_afb, ldo_sre, ldo_pass), ldo_core, tahr_ldo, the d_cosim view of the sequencer |
 | rtl/ | the sequencer (SystemVerilog) and its make rules |
-| flow/ | the sequencer's OpenROAD flow (config.mk, SDC, run script, corner report) and the Tcl writer of its gate-level SPICE netlist |
+| flow/ | the sequencer's OpenROAD flow (config.mk, SDC, run script, corner report), the wrapper with its port cells (ldo_seq_wrap.v) and the script that writes the gate-level SPICE netlist through Yosys's write_spice |
 | benches/ | ngspice decks, one a bench, the loop-margin and loop-gain scripts, the plot and sweep scripts, the supply splitter, the sequencer bench with its checks, and the model bench with its fits, block decks (benches/model/) and records |
 | signoff/ | ldo.toml, the locked limits, the pending list |
 | records/ | the configuration of the records outside CI |
 | tests/ | own tests; cases/ holds their inputs, faults/ the planted faults |
 | model/ | the Verilog-A model (tahr_ldo.va) and its make rules |
 | doc/ | datasheet and its plots (plots/, made by `make datasheet-plots` and the model's record targets), the model (model.md), review table (design_review.rst), design failures |
-| layout/ | Magic Tcl scripts of the drawn cells, the KLayout picture script |
+| layout/ | Magic Tcl scripts of the drawn cells, the drawing primitives they share (primitives.tcl), the KLayout picture script |
