@@ -15,7 +15,7 @@ set nmos_row {
     XSK  sky130_fd_pr__nfet_01v8 {w 12 l 2 nf 3 doverlap 0} {
         VOUT VSS NS   VSS VOUT NS   VOUT VSS NS
     }
-    XSK4 sky130_fd_pr__nfet_01v8 {w 6 l 2}       {VSS VOUT NS}
+    XSK4 sky130_fd_pr__nfet_01v8 {w 3 l 2}       {VSS VOUT NS}
 }
 # XLD then XLM between dummies, drains outward
 set load_row {
@@ -47,7 +47,7 @@ set feed_row {
 }
 # XRV in segments joined in series, XS at its left end and X at its right
 set resistor {l 420 segments 12}
-set cm {w 7 l 7}
+set cm {w 7.5 l 7.5}
 
 # Channels, bottom up; each track is net, width
 # Stubs from below land under XS, stubs from above over it, so a net reached

@@ -35,23 +35,27 @@ XLM X XS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRV X XS VSS sky130_fd_pr__res_high_po_0p35 l=420
 
 * couple X into N1
-* 98 fF, bottom plate (c1) on X, the driven node
-XCM N1 X sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 112 fF, bottom plate (c1) on X, the driven node; 98 fF left the main loop
+* 55 deg at no load, 100 pF, ff_hot, and 128 fF the active-feedback loop 47 deg
+* at 500 uA, 100 pF (extracted)
+XCM N1 X sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * feed forward from N1 into VOUT
 * 22 times the stage-2 input device of the error amplifier at the same Vsg,
-* 22 uA and 0.45 mS at rest; L 0.35 keeps its gate, most of N1's load, small
+* about 22 uA and 0.35 mS at rest (tt); L 0.35 keeps its gate, most of N1's
+* load, small
 XG4 VOUT N1 VIN VIN sky130_fd_pr__pfet_01v8 w=44 l=0.35 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * return gm4's current
-* fixed at 12 units of the reference: it must carry no signal, and it stays
-* above gm4's 10 uA over corners because both scale with the bias current
+* fixed at 19.5 units of the reference (about 26 uA at tt): it must carry no
+* signal, and it stays above gm4's current over corners because both scale
+* with the bias current; Mp carries the difference and the divider's 4 uA
 XRP NS PC VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRN NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK1 VOUT NS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSK2 VOUT NS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSK3 VOUT NS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSK4 VOUT NS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSK4 VOUT NS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XZR NS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends ldo_afb

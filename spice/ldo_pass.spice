@@ -12,10 +12,10 @@ XMAN AMPB AMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 XMP VOUT VG VIN VIN sky130_fd_pr__pfet_01v8 w=2000 l=0.25 nf=200 ad=290 as=290 pd=2060 ps=2060
 
 * widen Mp's gate-drain capacitance
-* 1.5 pF beside Cgd makes VG -> VOUT a Miller integrator above a few MHz, so the
+* 1.3 pF beside Cgd makes VG -> VOUT a Miller integrator above a few MHz, so the
 * inner loop crosses near a gm2/(Cgd + Cf) at every load; 1.0 pF left the
 * active-feedback loop 45 deg at 500 uA, 100 pF; bottom plate on VOUT
-XCF VG VOUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCF VG VOUT sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6
 
 * divider: 14 units of 24.9 kOhm (w 1.41 for the ratio's matching), 9 over 5
 XR1A VOUT R1A VSS sky130_fd_pr__res_high_po w=1.41 l=107
@@ -33,9 +33,10 @@ XR2C R2B R2C VSS sky130_fd_pr__res_high_po w=1.41 l=107
 XR2D R2C R2D VSS sky130_fd_pr__res_high_po w=1.41 l=107
 XR2E R2D VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107
 * cancel the tap's delay
-* the divider's own capacitance lags FB by about 20 ns; 0.15 pF across R1
-* restores it, bottom plate (c1) on VOUT
-XC1 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* the divider's own capacitance lags FB by about 20 ns; 0.2 pF across R1
+* restores it, bottom plate (c1) on VOUT. Av senses FB, so more lead here
+* lifts the active-feedback loop's gain at no load and 10 pF
+XC1 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * output pull-down: ~0.3 mA at 1.4 V, takes 100 pF from 1.4 V to 0.1 V in 0.6 us; held
 * on until the clamp lets go, against gm4's current into VOUT while N1 is low

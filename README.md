@@ -61,8 +61,9 @@ Liberty corners in one session, and the seq_flow bench reads it
 (flow/seq_final.tcl writes each corner's worst slack). The least hold slack is
 on the synchroniser's second flop.
 
-Compensation totals 2.25 pF: Cm 0.1 pF, the Miller capacitor beside Mp's
-gate-drain 1.5 pF, the slew path's Ca 0.35 pF and the divider's MIM 0.3 pF.
+Compensation totals 1.97 pF at the kit's 2 fF/um2 for MIM: Cm 0.11 pF, the
+Miller capacitor beside Mp's gate-drain 1.31 pF, the slew path's Ca 0.35 pF
+and the divider's MIM 0.2 pF.
 
 Quiescent current by block, `make iq-breakdown` at tt, 1.8 V, no load:
 
