@@ -65,16 +65,23 @@ Compensation totals 1.97 pF at the kit's 2 fF/um2 for MIM: Cm 0.11 pF, the
 Miller capacitor beside Mp's gate-drain 1.31 pF, the slew path's Ca 0.35 pF
 and the divider's MIM 0.2 pF.
 
-Quiescent current by block, `make iq-breakdown` at tt, 1.8 V, no load:
+Quiescent current by block, `make iq-breakdown` at tt, 1.8 V, no load, from
+the extracted drawn cells (the iq bench, with the routed sequencer, gives
+53.4 uA):
 
 | block | uA |
 |---|---|
 | bias | 2.1 |
-| error amplifier | 9.1 |
-| active feedback (gm4 24 uA, Av 8 uA) | 38.6 |
+| error amplifier | 9.4 |
+| active feedback (Av 8 uA, gm4 and its return sink) | 36.4 |
 | slew path | 1.3 |
 | divider | 4.0 |
-| total | 55.1 |
+| total | 53.2 |
+
+At the schematic's operating point gm4 carries 22.6 uA and its return sink
+26.3 uA, so Mp idles at 7.7 uA, the difference plus the divider's 4 uA. The
+on-chip reference of the second release adds up to 5 uA, within the 60 uA of
+the whole macro.
 
 ## Use
 
@@ -175,11 +182,11 @@ delivers, which at rest is the divider's.
 | block | figure | tt, 1.8 V, 27 C |
 |---|---|---|
 | ldo_bias | iq_bias_ua | 2.10 uA |
-| ldo_erramp | iq_erramp_ua | 9.20 uA |
-| ldo_afb | iq_afb_ua (of which iq_afb_vout_ua from VOUT) | 42.83 uA (30.05 uA) |
-| ldo_sre | iq_sre_ua | 1.62 uA |
+| ldo_erramp | iq_erramp_ua | 9.43 uA |
+| ldo_afb | iq_afb_ua (of which iq_afb_vout_ua from VOUT) | 36.35 uA (3.50 uA) |
+| ldo_sre | iq_sre_ua | 1.32 uA |
 | ldo_pass | iq_pass_ua | 4.01 uA |
-| sum | iq_sum_ua | 59.76 uA |
+| sum | iq_sum_ua | 53.21 uA |
 
 ### Inner-loop pole
 

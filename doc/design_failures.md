@@ -282,6 +282,84 @@ ringing with no setting that met both at every corner. A boost of
 5 x (1 uA - I(XS3)) through a diode on U and a 1:5 mirror gives 64 to 89 mV
 of overshoot and at most three turns of 20 mV after either edge.
 
+## Light load
+
+This round worked on the regime between no load and about 500 uA, where Mp
+idles near 8 uA in weak inversion and the loop is at its slowest. Figures
+marked "core deck" come from an ldo_core deck at tt, 1.8 V, 100 pF, all
+enables high, with the schematic cells: the load ramps from 0 at
+0.2 mA/us, as on the function bench, and the dip is VOUT's fall in the first
+6 us. On the design before this round that deck gave 21.8 mV (the function
+bench gave -1.53 to -1.64 % from the extracted cells). Loop figures come from
+`signoff sim signoff/ldo.toml loop` over the 80 points of the pm rows.
+
+### Stage-2 gain against the active-feedback loop
+Raising stage 2's sink ratio, with its pull-up raised to match, cut the dip
+from 21.8 mV to 15.7, 13.9 and 12.7 mV at 2, 2.5 and 3 times the ratio (core
+deck). The active-feedback loop lost its margin at the same time: pm_afb fell
+from 49.8 to 18.6 and 9.6 deg at 2 and 2.5 times (schematic, ss_cold,
+500 uA, 100 pF, 1.95 V), and at 4 times the ramp itself oscillated. Between
+50 uA and 3 mA Mp's gm is too small for the Miller integrator through Cf to
+hold, so the inner crossing, near k Av beta gm2/Cf, runs into the VOUT pole.
+Twice the ratio with Cf doubled gave 17.7 mV and pm_afb 42.8 deg at 50 uA.
+Stage 2 is left as it was.
+
+### Class-AB pull-down on VG
+A copy of stage 2's input device (W 1 and 1.4 um, L 0.35 um) against a fixed
+1 uA sink, whose excess fed an NMOS diode mirrored 10 to 20 times onto VG,
+was meant to add several uA once N1 fell about 15 mV. The threshold sat within
+the spread of N1's rest level, so the pull-down conducted at rest, and the
+core deck oscillated at a few MHz (VOUT dips of 154 to 345 mV). A threshold
+safely above the rest level asks for an N1 fall of 50 mV or more, which is what
+N1 already does on the ramp, so the idea was dropped.
+
+### Slew path on small drops
+With Rb at 450 kOhm instead of 300 kOhm and stage 2 at twice its ratio, the
+dip stayed at 15.7 mV (core deck). The slew path only conducts once B has
+risen about 0.4 V, which takes a VOUT drop near 100 mV, and the two limit
+cycles recorded above rule out a larger Rb or M14.
+
+### Margins within the compensation budget
+A Cf of 1.5 pF lifted pm_afb to 51.4 deg (extracted), but brought the total
+compensation to 2.35 pF against the 2 pF of the specification, and was
+withdrawn. A larger divider MIM (C1) raises pm by phase lead in the main
+loop, but Av senses FB, so the same lead lifts the inner loop's gain at no
+load and 10 pF: C1 at 0.6 pF gave pm 61 deg and pm_afb 41 deg (schematic,
+ss_hot, 1.95 V). Cm at 128 fF, with Cf at 1.29 pF and gm4 at W 40 um, gave pm
+67.5 deg and pm_afb 47.0 deg (extracted, ff_hot, 500 uA, 100 pF, 1.95 V). The kept set is Cm 112 fF, Cf 1.31 pF and
+C1 0.2 pF, 1.97 pF in all: pm 61.3 deg (ff_hot, 0 mA, 100 pF, 1.65 V) and
+pm_afb 51.2 deg (ff_hot, 500 uA, 100 pF, 1.95 V), extracted.
+
+### Quiescent current
+The return sink of gm4 was cut by about 2 uA (XSK4 from W 6 to W 3 um), so
+Mp idles at 7.7 instead of 9.7 uA at tt and iq falls by the same amount.
+gm4 was kept at W 44 um: W 40 um would have kept Mp's idle current, but it
+cost 1.5 deg of pm_afb. At ss_hot Mp now idles at 3.2 uA, which is what
+stands between gm4's current and the sink plus the divider at no load.
+
+### N1 above VIN on a wake
+When AMP_EN rose, Av started and the kick into FB sent X from 0.15 to
+1.75-1.89 V within about 150 ns, just after the amplifier's clamp had let
+N1 go. Through Cm, N1 rose to VIN + 0.37 V (ss_cold, 1.65 V) and
+VIN + 0.47 V (tt, 1.95 V) for about 1.5 us, forward-biasing the drain-well
+junctions of the PMOS devices on N1. The wake bench's rail_excursion_v read
+0.41 and 0.47 V at tt and 0.37 and 0.45 V at ss_cold, and a separate pass
+over the waveform file found N1 at VIN + 0.471 V at 5.72 us (tt, 1.95 V).
+Starting the amplifier itself with PASS_EN held N1 at VIN, but the amplifier
+then had too little time to settle before the clamp let VG go, and the wake
+peaked at 1.545 V (ss_cold, no load, 1.65 V). Av and the kick now start with
+BIAS_EN, so X is high while the amplifier still clamps N1 to VIN. The
+excursion is 0.09 V or less at every corner and both supply ends, 0, 1 and
+10 mA, and the wake figures are unchanged (peak at most 1.434 V).
+
+### Ramp from no load, this round (open)
+With the margins and the quiescent current met, the core deck gives a dip of
+24.4 mV, against 21.8 mV before: the smaller idle current of Mp and the larger
+Cf each cost about 1 mV. The function bench gives -1.83 % at tt (extracted
+cells). The three attempts above show that the dip is bounded by the
+active-feedback loop's margin between 50 uA and 3 mA at 100 pF, where Mp's gm
+is small. The row stays in signoff/pending.
+
 ## Sequencer
 
 ### Clock running in sleep drew 90 to 150 nA
