@@ -47,9 +47,10 @@ XCM N1 X sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 XG4 VOUT N1 VIN VIN sky130_fd_pr__pfet_01v8 w=44 l=0.35 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * return gm4's current
-* fixed at 19.5 units of the reference (about 26 uA at tt): it must carry no
-* signal, and it stays above gm4's current over corners because both scale
-* with the bias current; Mp carries the difference and the divider's 4 uA
+* fixed at 19.5 units of the reference, 26.1 uA at tt against gm4's 22.6 uA:
+* it must carry no signal. Both scale with the bias current, and Mp carries
+* the difference plus the divider's 4 uA at no load, 3.2 uA at ss_hot to
+* 10.6 uA at ss_cold
 XRP NS PC VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRN NS NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSK1 VOUT NS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -79,7 +79,7 @@ the extracted drawn cells (the iq bench, with the routed sequencer, gives
 | total | 53.2 |
 
 At the schematic's operating point gm4 carries 22.6 uA and its return sink
-26.3 uA, so Mp idles at 7.7 uA, the difference plus the divider's 4 uA. The
+26.1 uA, so Mp idles at 7.5 uA, the difference plus the divider's 4 uA. The
 on-chip reference of the second release adds up to 5 uA, within the 60 uA of
 the whole macro.
 

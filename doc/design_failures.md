@@ -331,11 +331,13 @@ C1 0.2 pF, 1.97 pF in all: pm 61.3 deg (ff_hot, 0 mA, 100 pF, 1.65 V) and
 pm_afb 51.2 deg (ff_hot, 500 uA, 100 pF, 1.95 V), extracted.
 
 ### Quiescent current
-The return sink of gm4 was cut by about 2 uA (XSK4 from W 6 to W 3 um), so
-Mp idles at 7.7 instead of 9.7 uA at tt and iq falls by the same amount.
+The return sink of gm4 was cut by 2.2 uA (XSK4 from W 6 to W 3 um), so Mp
+idles at 7.5 instead of 9.7 uA at tt, and the iq bench gives 53.4 uA
+instead of 55.6 uA.
 gm4 was kept at W 44 um: W 40 um would have kept Mp's idle current, but it
-cost 1.5 deg of pm_afb. At ss_hot Mp now idles at 3.2 uA, which is what
-stands between gm4's current and the sink plus the divider at no load.
+cost 1.5 deg of pm_afb. At ss_hot gm4 carries 0.5 uA more than its sink, and
+Mp idles at 3.2 uA, the divider's current less that excess (schematic
+operating points, 1.65 V).
 
 ### N1 above VIN on a wake
 When AMP_EN rose, Av started and the kick into FB sent X from 0.15 to
@@ -349,8 +351,8 @@ Starting the amplifier itself with PASS_EN held N1 at VIN, but the amplifier
 then had too little time to settle before the clamp let VG go, and the wake
 peaked at 1.545 V (ss_cold, no load, 1.65 V). Av and the kick now start with
 BIAS_EN, so X is high while the amplifier still clamps N1 to VIN. The
-excursion is 0.09 V or less at every corner and both supply ends, 0, 1 and
-10 mA, and the wake figures are unchanged (peak at most 1.434 V).
+excursion is 0.044 V or less at every corner and both supply ends, 0, 1 and
+10 mA, with the final circuit, and VOUT's peak on a wake is at most 1.440 V.
 
 ### Ramp from no load, this round (open)
 With the margins and the quiescent current met, the core deck gives a dip of
