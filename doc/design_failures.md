@@ -358,7 +358,8 @@ excursion is 0.044 V or less at every corner and both supply ends, 0, 1 and
 With the margins and the quiescent current met, the core deck gives a dip of
 24.4 mV, against 21.8 mV before: the smaller idle current of Mp and the larger
 Cf each cost about 1 mV. The function bench gives -1.83 % at tt (extracted
-cells). The three attempts above show that the dip is bounded by the
+cells). At the end of the ramp down VOUT rises 15 mV and then falls 16 mV
+under 1.4 V, because VG overshoots its rest level by 30 mV on its way up. The three attempts above show that the dip is bounded by the
 active-feedback loop's margin between 50 uA and 3 mA at 100 pF, where Mp's gm
 is small. The row stays in signoff/pending.
 
