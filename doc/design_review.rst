@@ -24,7 +24,7 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
    * - R2
      - more current into VOUT at no load than the divider sinks
      - high
-     - return sink of 28.5 uA against gm4's 24 uA; Mp at L 0.25
+     - return sink of 26.1 uA against gm4's 22.6 uA at tt; Mp at L 0.25. At ss_hot gm4 carries 0.5 uA more than its sink and Mp idles at 3.2 uA, the divider's current less that excess, so the loop still holds VOUT through N1 (schematic operating point)
      - function bench prints vin_minus_vg_idle_v (0.39-0.82 V); margin script fails off 1.4 V
    * - R3
      - X without a DC level
@@ -154,23 +154,23 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
    * - V5
      - Av and gm4 need more current than budgeted
      - medium
-     - accepted: Iq 55.5 uA against the 60 uA limit
+     - accepted: Iq 55.5 uA against the 60 uA limit; since cut to 53.4 uA by a smaller return sink (M1)
      - iq row; ``make iq-breakdown``
    * - M1
      - light load has no margin: VOUT dips 1.64 % at the start of the ramp from no load (tt); pm_afb 45.3 deg, pm 56.5 deg
      - high
-     - planned: light-load loop targets at no load, where Mp carries 8 uA (plan, second release)
-     - function_typ row; loop at every point, extracted; step's first 200 ns plotted. Open
+     - Cm 112 fF, Cf 1.31 pF and the divider MIM 0.2 pF (compensation 1.97 pF); gm4's return sink cut by 2.2 uA. Raising stage 2's gain, a class-AB pull-down on VG and a more sensitive slew path were tried for the ramp and recorded in doc/design_failures.md (Light load)
+     - loop, 80 points, four corners: pm 61.3 deg (ff_hot, 0 mA, 100 pF, 1.65 V), pm_afb 51.2 deg (ff_hot, 500 uA, 100 pF, 1.95 V), held by the row pm_afb_margin (50 deg); iq 53.4 uA. function_typ -1.83 % at tt, open and listed in signoff/pending
    * - M2
      - N1 is driven 0.45 V past VIN for about 1.5 us on every wake, forward-biasing the drain-well junctions of its PMOS devices
      - high
-     - planned: no core node more than 0.3 V past a rail on any mode change
-     - planned row of the project's own: the wake bench's worst excursion of N1, X, VG, FB and VOUT, every corner, both supply ends. Open
+     - Av and the soft start's kick into FB start with BIAS_EN, so X is high while the amplifier still clamps N1 to VIN
+     - row rail_excursion (0.3 V, every corner, both supply ends, 0 and 1 mA): the wake bench's worst excursion of N1, X, VG, FB and VOUT, EN low again included; 0.044 V or less (0.41-0.47 V before the fix). Done
    * - M3
      - the datasheet's PSR and line curves come from the model, whose supply path is wrong (43.5 dB against 24.6 dB at 100 kHz, 10 mA)
      - medium
-     - planned: PSR and line benches on the extracted core; the model's supply path mended (T6)
-     - psr and line benches; model rows for both. Open
+     - psr and line benches on the extracted core, records at the four corners (``make supply-records``); the datasheet's curves from the transistors with the model beside them (T6)
+     - psr and line benches; rows model_psr and model_line. Done
    * - M4
      - the crossings ran on schematics, after the cells were drawn
      - medium
@@ -184,8 +184,8 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
    * - M6
      - bench files open with a summary of their steps; ldo_afb's comment on the return sink does not match its devices
      - low
-     - every bench opens with its title line alone, hazards kept as short comments in the body; ldo_afb's comment mended on another branch
-     - reading. Benches done; ldo_afb open
+     - every bench opens with its title line alone, hazards kept as short comments in the body; ldo_afb's comments give the sink as 19.5 units, 26.1 uA against gm4's 22.6 uA at tt
+     - reading. Done
    * - M7
      - the three layout scripts repeat their drawing helpers; 447 lines of Tcl write the sequencer's SPICE netlist
      - low
@@ -194,8 +194,8 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
    * - T6
      - one fitted term cannot mend the model's supply path: its PSR reads 19 dB better at 100 kHz while its line step is twice worse
      - medium
-     - planned: compare the model's and the transistors' loop gain at 100 kHz first, refer the rest levels to VIN, then fit what remains
-     - model rows for PSR at 100 kHz (3 dB) and the line step (20 %), every corner. Open
+     - the return ratio at 100 kHz agreed within 2.1 dB at every corner, so the loop was not the cause; N1, VG, X and the slew path's sense node now rest on VIN, and the supply coupling of the error amplifier and Av, with the first stage's slewing on each VIN edge, is fitted from block runs
+     - rows model_psr (within 3 dB at 100 kHz, 0.1 and 10 mA) and model_line (within 20 %, both edges, 1 and 10 mA), every corner: at most 0.62 dB and -13.2 % (ss_cold) on the final loop. Done
    * - T7
      - a plain PMOS mirror in the reference may miss ref_line (0.05-0.27 %/V against 0.1 %/V)
      - medium
@@ -204,8 +204,8 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
    * - T8
      - the VG target of 0.15 V in 50 ns needs 7-12 uA of net pull-down
      - medium
-     - planned: target relaxed to 0.1 us (4-6 uA), its price in iq or pm_afb shown
-     - function_typ, pm_afb and iq rows. Open
+     - target relaxed to 0.1 us (4-6 uA). Twice stage 2's sink ratio cut the ramp's dip from 21.8 to 15.7 mV but took pm_afb to 18.6 deg (ss_cold, 500 uA, 100 pF, 1.95 V), so the target was not met within the pm_afb and iq rows
+     - function_typ (open, -1.83 % at tt), pm_afb_margin and iq rows; doc/design_failures.md, Light load
 
 Findings T1 to T5 of the review of the second-release plan concern the
 on-chip reference, which is not built yet, and have no row. The finding
