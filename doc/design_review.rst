@@ -175,7 +175,7 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - the crossings ran on schematics, after the cells were drawn
      - medium
      - records/ldo_records.toml lists the three layouts, as signoff/ldo.toml does
-     - one loop run on the extracted cells (ff_cold, 1.65 V, 0 mA, 100 pF): pm 51.4 deg, gm 11.1 dB, pm_afb 61.1 deg; its netlist holds the three cells as extracted by Magic. ``make crossings`` not rerun yet, so the README's table is still the schematic run. Open until rerun
+     - ``make crossings`` rerun on the extracted cells and the final loop (README, Crossings): every locked row met at every crossing; least pm_afb 46.3 deg and pm 57.8 deg at ff_cold (100 pF, 50 uA and 0 mA), under the project's own 50 and 60 deg, which hold at the four locked corners only. Done
    * - M5
      - the README has no results table
      - low

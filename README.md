@@ -146,31 +146,29 @@ run fails.
 
 `make crossings` runs the loop bench over the loads and capacitors of the pm
 row and the step bench at both supply ends where the corner leaves the supply
-free, on the drawn cells' extracted layouts. A single loop run on them
-(`signoff sim records/ldo_records.toml loop --corner ff_cold --at iload=0 --at
-cload=100p --at vdd=1.65`, 2026-12-23) gave pm 51.4 deg, gm 11.1 dB and pm_afb
-61.1 deg, where the schematic run below has 48.0 deg for pm at the same point.
-
-The table below is the schematic run of 2026-12-23, made on the repaired loop
-before the records listed the layouts, with every leaf cell from its
-schematic. Every run gave its figures. It stands until the crossings are run
-again on the extracted cells.
+free, with ldo_erramp, ldo_afb and ldo_sre from their extracted layouts and
+ldo_bias and ldo_pass from their schematics, as in sign-off. The table below is
+its run of 2026-12-23 on the final loop (Cm 112 fF, Cf 1.31 pF). Every run gave
+its figures, and no step run rings past the step bench's limit of three turns.
 
 | corner | process, supply, temperature, passives | least pm_deg | least gm_db | least pm_afb_deg | worst undershoot, overshoot (100 pF) |
 |---|---|---|---|---|---|
-| ss_cold_hv | ss, 1.95 V, -40 C, high | 71.5 | 18.8 | 49.8 (100 pF, 500 uA) | 87.9, 72.8 mV |
-| ss_hot_hv | ss, 1.95 V, 105 C, high | 70.2 | 23.8 | 51.1 (100 pF, 500 uA) | 108.8, 70.1 mV |
-| ff_cold | ff, both ends, -40 C, low | 48.0 (100 pF, 0 mA, 1.65 V) | 11.3 (100 pF, 50 uA, 1.65 V) | 48.8 (100 pF, 500 uA, 1.95 V) | 86.2, 57.7 mV |
-| ss_cold_rclow | ss, both ends, -40 C, low | 50.6 (100 pF, 0 mA, 1.65 V) | 12.4 | 49.8 | 88.9, 52.3 mV |
-| ss_hot_rclow | ss, both ends, 105 C, low | 58.5 | 17.8 | 52.5 | 108.4, 50.2 mV |
-| ff_hot_rchigh | ff, both ends, 105 C, high | 67.7 | 20.2 | 51.0 | 114.5, 97.8 mV |
+| ss_cold_hv | ss, 1.95 V, -40 C, high | 74.7 | 16.9 | 52.4 (100 pF, 50 uA) | 102.6, 83.8 mV |
+| ss_hot_hv | ss, 1.95 V, 105 C, high | 72.8 | 20.2 | 53.2 (10 pF, 0 mA) | 130.4, 85.7 mV |
+| ff_cold | ff, both ends, -40 C, low | 57.8 (100 pF, 0 mA, 1.65 V) | 10.9 (100 pF, 50 uA, 1.65 V) | 46.3 (100 pF, 50 uA, 1.95 V) | 99.6, 66.8 mV |
+| ss_cold_rclow | ss, both ends, -40 C, low | 58.8 (100 pF, 0 mA, 1.65 V) | 12.1 (100 pF, 50 uA, 1.65 V) | 50.4 (100 pF, 500 uA, 1.95 V) | 103.0, 61.0 mV |
+| ss_hot_rclow | ss, both ends, 105 C, low | 64.6 | 15.7 | 51.6 (100 pF, 500 uA, 1.95 V) | 127.4, 60.2 mV |
+| ff_hot_rchigh | ff, both ends, 105 C, high | 70.8 | 17.7 | 56.1 | 135.7, 113.7 mV |
 
-No step run rings past the step bench's limit of three turns. The shutdown
-current at 1.95 V, 27 C is 0.0015 uA at fs and 0.0010 uA at sf. With 20 fF
-more on N1 (the loop bench's cn1_extra), the margins hardly move: at ss_hot,
-10 mA, 100 pF pm goes from 79.0 to 78.4 deg and pm_afb from 79.2 to 81.3 deg;
-at ff_hot, 0 mA, 10 pF pm goes from 79.0 to 78.5 deg and pm_afb from 59.5 to
-61.9 deg.
+Every crossing meets the locked rows (pm and pm_afb 45 deg, gm 10 dB, 200 mV).
+The project's own 50 deg of pm_afb and the 60 deg of the stretch row hold at
+the four locked corners only: fast and cold (ff_cold) gives 46.3 deg of pm_afb
+and 57.8 deg of pm, and the low-passive slow corners 58.8 deg of pm. These
+points are recorded here and not mended. The shutdown current at 1.95 V, 27 C
+is 0.0019 uA at fs and 0.0014 uA at sf. With 20 fF more on N1 (the loop
+bench's cn1_extra), the margins hardly move: at ss_hot, 10 mA, 100 pF pm goes
+from 79.6 to 79.1 deg and pm_afb from 79.4 to 80.1 deg; at ff_hot, 0 mA, 10 pF
+pm goes from 80.5 to 80.2 deg and pm_afb from 58.9 to 60.7 deg.
 
 ### Quiescent current by block
 
