@@ -4,12 +4,14 @@ tahr_ldo is a capacitor-less low-dropout regulator, delivered as a hard macro
 on SKY130 (sky130A). It supplies 1.4 V at up to 10 mA to a power-gated domain
 from a 1.65 to 1.95 V input, over -40 to 105 C, into 10 to 100 pF of load
 capacitance. No external capacitor is needed. The loop is compensated by
-active feedback: a small gain stage drives a Miller capacitor of 0.1 pF into
+active feedback: a small gain stage drives a Miller capacitor of 0.11 pF into
 the first stage's output, and a feedforward PMOS from that node into VOUT
 places a zero on the pass gate's pole (after "A Novel Frequency Compensation
 Scheme for On-Chip Low-Dropout Voltage Regulators", sections III-A and
 III-B). A capacitively coupled pull-down speeds up the pass gate on load
-steps. The on-chip compensation totals 1.85 pF.
+steps. The on-chip compensation totals 1.97 pF (Cm 0.11 pF, the Miller
+capacitor beside Mp's gate-drain 1.31 pF, the slew path's Ca 0.35 pF and the
+divider's MIM 0.2 pF).
 
 In sleep the macro draws under 1 uA and holds VOUT at 0 V. When you raise EN,
 a clocked sequencer enables the bias, the amplifiers and the pass device in
@@ -121,8 +123,9 @@ the start of the ramp, and three recorded attempts (doc/design_failures.md)
 did not bring it within 1 %.
 
 Quiescent current by block, at tt, 1.8 V, no load, from `make iq-breakdown`
-(schematic): bias 2.1 uA, error amplifier 9.1 uA, active feedback 38.6 uA
-(gm4 24 uA, Av 8 uA), slew path 1.3 uA, divider 4.0 uA.
+(extracted drawn cells): bias 2.1 uA, error amplifier 9.4 uA, active feedback
+36.4 uA (gm4 22.6 uA returned by a 26.1 uA sink, Av 8 uA), slew path 1.3 uA,
+divider 4.0 uA.
 
 ## Wake sequence
 
@@ -174,8 +177,9 @@ Extracted means the drawn cells from their extracted layouts, as in the table.
 --at vdd=1.65 --at plot=1`: extracted core, load stepped 0.1 to 10 mA at
 10 us and back at 40 us with 1 us edges, at the corner where the undershoot is
 largest. The left column shows the step up, the right one the release. In this
-run the undershoot is 128 mV into 100 pF and 115 mV into 10 pF, and the
-overshoot into 100 pF is 84 mV.
+run the undershoot is 136 mV into 100 pF and 119 mV into 10 pF, and the
+overshoot into 100 pF is 92 mV. Most of the undershoot comes in the first
+100 ns of the edge, while Mp leaves its light-load idle current.
 
 ### Loop gain
 
@@ -185,8 +189,8 @@ overshoot into 100 pF is 84 mV.
 vdd=1.8 --at iload=0,10m --at cload=10p,100p`: extracted core, main loop
 broken at the divider tap with the active-feedback loop closed, Middlebrook's
 loop gain from double injection (benches/bode.tcl). In these runs the phase
-margin is 66.1 deg at no load and 100 pF, and 78.7 to 79.6 deg at the other
-three points, with the unity-gain crossing between 413 and 480 kHz.
+margin is 69.1 deg at no load and 100 pF, and 79.5 to 80.9 deg at the other
+three points, with the unity-gain crossing between 362 and 412 kHz.
 
 ### Quiescent current against temperature
 
@@ -237,8 +241,8 @@ the highest value between 10 Hz and 100 MHz.
 | ff_hot, 1.95 V | 10 mA, 10 pF | -87.1 | -26.7 | -11.6 | +2.3 |
 | ff_hot, 1.95 V | 10 mA, 100 pF | -87.1 | -26.7 | -11.6 | +2.9 |
 
-At 10 mA into 100 pF, VOUT follows VIN within 3 dB from about 4 to 45 MHz
-and moves more than VIN from 5 to 20 MHz (+3.5 dB at 10 MHz at tt). If your
+At 10 mA into 100 pF, VOUT follows VIN within 3 dB from about 3.5 to 50 MHz
+and moves more than VIN from 5 to 22 MHz (+2.6 dB at 9 MHz at tt). If your
 supply carries ripple in that band, filter it before VIN.
 
 ### Line transient
@@ -270,7 +274,7 @@ first edge.
 | ff_hot | 1 mA | +21.4 | -25.5 |
 | ff_hot | 10 mA | +21.0 | -26.3 |
 
-In the plotted runs VOUT is back within 1 mV of its level 0.6 to 0.8 us
+In the plotted runs VOUT is back within 1 mV of its level 0.7 to 1.0 us
 after the end of each edge. The settled output at 1.95 V differs
 from that at 1.65 V by less than 0.03 mV at every corner and load.
 
