@@ -197,12 +197,13 @@ three points, with the unity-gain crossing between 362 and 412 kHz.
 ![quiescent current against temperature](plots/iq_temp.png)
 
 `make sheet-iq`, from `signoff sim records/ldo_records.toml iq --corner tt
---at vdd=1.8 --at temp=-40,27,105`: schematic of all five cells with the
-gate-level sequencer, no load, awake, CLK running, the VIN current averaged
-over 28 to 32 us after EN. The records configuration simulates schematics
-only, and gives each of these runs up to 60 minutes. The current is 48.3 uA at
--40 C, 55.5 uA at 27 C and 63.4 uA at 105 C. Note that the 60 uA limit
-applies at 27 C alone, so the hot figure is above it without missing a row.
+--at vdd=1.8 --at temp=-40,27,105`: the drawn cells from their extracted
+layouts and ldo_bias and ldo_pass from their schematics, with the gate-level
+sequencer, no load, awake, CLK running, the VIN current averaged over 28 to
+32 us after EN. The records configuration gives each of these runs up to
+60 minutes. The current is 46.5 uA at -40 C, 53.4 uA at 27 C and 61.0 uA at
+105 C. Note that the 60 uA limit applies at 27 C alone, so the hot figure is
+above it without missing a row.
 
 ### Power-supply rejection against frequency
 
