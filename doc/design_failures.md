@@ -403,6 +403,67 @@ under 1.4 V, because VG overshoots its rest level by 30 mV on its way up. The th
 active-feedback loop's margin between 50 uA and 3 mA at 100 pF, where Mp's gm
 is small. The row stays in signoff/pending.
 
+### Class-AB pull-down sensed from stage 2's own current
+A second output of the XM2D mirror was set against a PMOS source from PA of b
+times its rest current. The excess, which appears only once XS2 carries more
+than b times its rest current, was to be mirrored onto VG as extra pull-down,
+while the boost stayed off at every steady operating point. No arrangement
+brought the core-deck dip near the 12 mV that function_typ needs without an
+overshoot or a limit cycle, so the cell is unchanged. All figures below are
+core-deck runs on the schematic cells at 27 C.
+
+XS2 (W 2 um, L 0.35 um, 1.9 uA) works in moderate inversion, not in weak
+inversion. On the ramp its current rose only from 1.94 to 4.40 uA while N1 fell
+66 mV (0.817 to 0.751 V), so it is about 30 % up at an N1 fall of 20 mV. A
+threshold at b = 1.3 to 1.5 is passed only near the bottom of the dip.
+
+An ideal pull-down on VG, proportional to the rise of D2 above a threshold,
+shows what the idea can give at best. D2 rises 10 mV when XS2's current is
+about 1.2 times its rest value, and 20 mV at about 1.4 times.
+
+| Threshold on D2 | Gain | Lag | Dip at 100 pF |
+|---|---|---|---|
+| 20 mV | 0.6 and 1.2 mA/V | none | 15.8 and 15.7 mV |
+| 10 mV | 0.15 mA/V | none | 15.2 mV |
+| 10 mV | 0.3 mA/V | none | 12.9 mV |
+| 10 mV | 0.6 mA/V | none | 11.2 mV, ripple up to 1.415 V |
+| 10 mV | 1.2 mA/V | none | oscillates (129 mV) |
+| 10 mV | 0.6 mA/V | 20 ns | oscillates (205 mV) |
+| 5 mV | 0.3 mA/V | none | 10.4 mV |
+
+At 10 pF the 10 mV, 0.6 mA/V case gave 10.9 mV, and 12.0 mV with the 20 ns
+lag. The dip therefore reaches 12 mV only with a threshold near 1.2 times the
+rest current and a response much faster than 20 ns.
+
+The transistor versions used a sense branch of 0.2 to 0.37 uA, because the
+quiescent current leaves about 0.6 uA of margin.
+
+- A plain rectifier (the excess into a PMOS diode, mirrored five times into
+  an NMOS diode and ten times onto VG, all at L 1 um, b = 1.36): 24.4 mV. The
+  sense node rests 53 mV under VIN and has to fall by about a PMOS threshold
+  before the diode conducts, so the boost (3.9 uA at most) came about 180 ns
+  after XS2 had passed the threshold, after the minimum of VOUT, and VOUT then
+  rose to 1.443 V. With the mirrors at L 0.15 um the boost drew 60 nA at rest
+  and the ramp oscillated (236 mV).
+- A class-AB rectifier (a diode that takes the rest current of the sense node
+  and a common-gate device biased by two stacked diodes, so that the product
+  of their currents is fixed) has no dead zone and follows the sensed current.
+  The output mirror starts from a few nA, lags it by about 100 ns and pulls VG
+  down for 0.1 to 0.2 us after N1 has recovered. With b = 1.14 and 42 nA at
+  rest the dip was 21.7 mV, followed by an overshoot to 1.419 V. With b = 1.01
+  (142 nA at rest) it was 19.7 mV and 1.418 V. Two and three times the output
+  gain gave 26.3 and 49.8 mV with a ring up to 1.476 V, and four times
+  oscillated (128 mV). The same rectifier on an NMOS sense node, b = 1.22,
+  gave 30.2 mV and 1.460 V.
+
+A branch that carries nothing at rest cannot respond within 20 ns at these
+currents, and a pull-down that arrives after the minimum turns into an
+overshoot about as large as the dip. A threshold within 20 % of the rest
+current is also inside the likely mismatch of a 0.2 uA branch against XUF.
+That spread, the boost's rest current at the other corners and the signoff
+benches were not run, because the gate at tt already failed. The row stays in
+signoff/pending.
+
 ## Sequencer
 
 ### Clock running in sleep drew 90 to 150 nA
