@@ -399,9 +399,10 @@ With the margins and the quiescent current met, the core deck gives a dip of
 24.4 mV, against 21.8 mV before: the smaller idle current of Mp and the larger
 Cf each cost about 1 mV. The function bench gives -1.83 % at tt (extracted
 cells). At the end of the ramp down VOUT rises 15 mV and then falls 16 mV
-under 1.4 V, because VG overshoots its rest level by 30 mV on its way up. The three attempts above show that the dip is bounded by the
+under 1.4 V, because VG overshoots its rest level by 30 mV on its way up. The attempts in this section show that the dip is bounded by the
 active-feedback loop's margin between 50 uA and 3 mA at 100 pF, where Mp's gm
-is small. The row stays in signoff/pending.
+is small, and by how fast a pull-down that is off at rest can start (the next
+entry). The row stays in signoff/pending.
 
 ### Class-AB pull-down sensed from stage 2's own current
 A second output of the XM2D mirror was set against a PMOS source from PA of b
