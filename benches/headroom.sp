@@ -24,7 +24,7 @@ echo "headroom_gm4_v = $&headroom_gm4"
 if headroom_gm4 lt least
   let least = headroom_gm4
 end
-let headroom_gm4_sink = @m.xdut.xafb.xsk.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xafb.xsk.msky130_fd_pr__nfet_01v8[vdsat]
+let headroom_gm4_sink = @m.xdut.xafb.xsk1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xafb.xsk1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "headroom_gm4_sink_v = $&headroom_gm4_sink"
 if headroom_gm4_sink lt least
   let least = headroom_gm4_sink
@@ -34,25 +34,20 @@ echo "headroom_av_tail_v = $&headroom_av_tail"
 if headroom_av_tail lt least
   let least = headroom_av_tail
 end
-let headroom_av_pair_sense = @m.xdut.xafb.xpc.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xafb.xpc.msky130_fd_pr__pfet_01v8[vdsat]
+let headroom_av_pair_sense = @m.xdut.xafb.xps.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xafb.xps.msky130_fd_pr__pfet_01v8[vdsat]
 echo "headroom_av_pair_sense_v = $&headroom_av_pair_sense"
 if headroom_av_pair_sense lt least
   let least = headroom_av_pair_sense
 end
-let headroom_av_pair_level = @m.xdut.xafb.xpd.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xafb.xpd.msky130_fd_pr__pfet_01v8[vdsat]
-echo "headroom_av_pair_level_v = $&headroom_av_pair_level"
-if headroom_av_pair_level lt least
-  let least = headroom_av_pair_level
+let headroom_av_pair_reference = @m.xdut.xafb.xpr.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xafb.xpr.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_av_pair_reference_v = $&headroom_av_pair_reference"
+if headroom_av_pair_reference lt least
+  let least = headroom_av_pair_reference
 end
-let headroom_tail_a = @m.xdut.xamp.xta.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xta.msky130_fd_pr__pfet_01v8[vdsat]
-echo "headroom_tail_a_v = $&headroom_tail_a"
-if headroom_tail_a lt least
-  let least = headroom_tail_a
-end
-let headroom_tail_b = @m.xdut.xamp.xtb.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xtb.msky130_fd_pr__pfet_01v8[vdsat]
-echo "headroom_tail_b_v = $&headroom_tail_b"
-if headroom_tail_b lt least
-  let least = headroom_tail_b
+let headroom_tail = @m.xdut.xamp.xta.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xta.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_tail_v = $&headroom_tail"
+if headroom_tail lt least
+  let least = headroom_tail
 end
 let headroom_pair_a = @m.xdut.xamp.xpa.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xamp.xpa.msky130_fd_pr__pfet_01v8[vdsat]
 echo "headroom_pair_a_v = $&headroom_pair_a"

@@ -28,8 +28,8 @@ power-good.
 ## Results
 
 The headline rows below come from the full `signoff run signoff/ldo.toml` in
-a clean clone on 2026-12-23 (SIGNOFF OPEN: every row met but function_typ,
-which is listed in signoff/pending, and every planted fault caught), as the
+a clean clone of commit 69fb9be on 2026-12-23 (SIGNOFF OPEN: every row met
+but function_typ, which is listed in signoff/pending, and every planted fault caught), as the
 [datasheet](doc/datasheet.md) gives them under Electrical characteristics.
 Extracted means the extracted layouts of ldo_erramp, ldo_afb and ldo_sre with
 the schematics of ldo_bias and ldo_pass. The datasheet holds every row with its
@@ -38,22 +38,24 @@ notes. `signoff run` leaves the full table in build/signoff/ldo/spec/table.md.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| function | -2.5 to 2.5 % | -2.01 % | ss_hot | extracted |
-| function_typ | -1 to 1 % | -1.64 % (not met) | tt | extracted |
-| iq | <= 60 uA | 55.6 uA | tt | extracted, routed sequencer |
+| function | -2.5 to 2.5 % | -2.32 % | ss_hot | extracted |
+| function_typ | -1 to 1 % | -1.83 % (not met) | tt | extracted |
+| iq | <= 60 uA | 53.4 uA | tt | extracted, routed sequencer |
 | shutdown | <= 1 uA | 0.0020 uA | ff_hot | extracted, routed sequencer |
-| pm | >= 45 deg | 56.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | extracted |
-| pm_afb | >= 45 deg | 45.3 deg | ss_cold, 500 uA, 100 pF, 1.95 V | extracted |
-| gm | >= 10 dB | 13.6 dB | ff_hot, 50 uA, 100 pF, 1.65 V | extracted |
-| undershoot | <= 200 mV | 128 mV | ss_hot, 1.65 V | extracted |
-| overshoot | <= 200 mV | 89 mV | ss_cold, 1.65 V | extracted |
-| loadreg | -1 to 1 % | -0.0014 % | ff_hot | extracted |
+| pm | >= 45 deg | 61.3 deg | ff_hot, 0 mA, 100 pF, 1.65 V | extracted |
+| pm_afb | >= 45 deg | 51.2 deg | ff_hot, 500 uA, 100 pF, 1.95 V | extracted |
+| gm | >= 10 dB | 14.0 dB | ff_hot, 50 uA, 100 pF, 1.65 V | extracted |
+| undershoot | <= 200 mV | 137 mV | ss_hot, 1.65 V | extracted |
+| overshoot | <= 200 mV | 93 mV | ss_cold, 1.65 V | extracted |
+| loadreg | -1 to 1 % | -0.0015 % | ff_hot | extracted |
 | accuracy | +-2.5 % | 1.65 % | ss_cold | extracted |
 | wake | <= 20 us | 11.4 us | ss_hot, 1.65 V | extracted |
 | startup | <= 3 us | 1.18 us | ss_cold | schematic (ldo_bias) |
 | model | -20 to 20 % | -9.6 % | ss_cold | model against extracted core |
 | seq_setup | >= 0 ns | 996.4 ns | slow Liberty | routed, extracted |
 | seq_hold | >= 0 ns | 0.196 ns | fast Liberty | routed, extracted |
+| pm_afb_margin (own) | >= 50 deg | 51.2 deg | ff_hot, 500 uA, 100 pF, 1.95 V | extracted |
+| rail_excursion (own) | <= 0.3 V | 0.044 V | ss_hot, no load, 1.65 V | extracted |
 
 The sequencer's slack is timed by `make seq-flow` (OpenROAD-flow-scripts,
 sky130hd, 2 cores, about 3 minutes) on the routed, extracted design at both
@@ -98,7 +100,7 @@ make seq-flow # places and routes the sequencer (part of make build)
 make test     # builds everything, runs the own tests, then signoff run on each configuration
 ```
 
-`make` takes about three minutes, two of them in the sequencer's flow, and `make test` about half an hour on 8 cores.
+`make` takes about three minutes, two of them in the sequencer's flow, and `make test` about 12 minutes on an idle 8-core machine (11 minutes for the run above) and longer on a loaded one.
 
 `.ci/run` installs the Debian packages it needs and calls `make test`. One
 bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.
@@ -122,9 +124,9 @@ outside its specification.
 
 | command | what it records |
 |---|---|
-| `make headroom` | Vds - Vdsat of every device that must stay saturated, ss_cold, 1.65 V, 10 mA (least: Mp, 73 mV) |
+| `make headroom` | Vds - Vdsat of every device that must stay saturated, ss_cold, 1.65 V, 10 mA (least: a unit of Av's tail, 35 mV, then the first stage's tail 57 mV and Mp 69 mV) |
 | `make ringdown` | no-load ring-down after a 50 uA pulse at 10 and 100 pF, every corner and both supply ends |
-| `make wake-loaded` | wake into 10 mA at every corner and both supply ends (slowest: VOUT within 2 % 23.5 us after EN at ss_hot, 1.65 V; CI's pgood_valid row checks that PGOOD, at 25.5 us, comes later) |
+| `make wake-loaded` | wake into 10 mA at every corner and both supply ends (CI's pgood_valid row already covers 10 mA at every corner and both supply ends, and in the run above PGOOD came at least 14.1 us after VOUT had settled) |
 | `make crossings` | step, loop and shutdown at the crossings of the specification's ranges beyond the locked corners (about 13 minutes) |
 | `make iq-breakdown` | quiescent current of each block at tt, 1.8 V, 27 C, no load (a few seconds) |
 | `make datasheet-plots` | the datasheet's curves and layout pictures in doc/plots (`make sheet-step`, `sheet-loop`, `sheet-wake`, `sheet-iq`, `sheet-psr`, `sheet-line`, `sheet-layout` one at a time), needs gnuplot-nox and KLayout (about an hour, mostly sheet-iq) |
@@ -195,12 +197,15 @@ points a decade. ngspice's .pz was tried at tt, 1.65 V, 10 mA, 10 pF with both
 loops closed and returned 484 of 603 poles in the right half plane, although
 the step bench settles at that point, so no .pz figure is used.
 
+The run below is `make pz` of 2026-12-23 on the final loop, with the drawn
+cells from their extracted layouts, at 10 mA and 10 pF.
+
 | corner | av_pole_hz, 1.65 V | fc_inner_hz, 1.65 V | av_pole_hz, 1.95 V | fc_inner_hz, 1.95 V | av_pole_over_fc, 1.95 V |
 |---|---|---|---|---|---|
-| tt | 5.81 MHz | no crossing | 5.91 MHz | 4.70 MHz | 1.26 |
-| ss_cold | 4.25 MHz | no crossing | 4.30 MHz | 3.45 MHz | 1.25 |
-| ss_hot | 4.31 MHz | no crossing | 4.35 MHz | 5.00 MHz | 0.87 |
-| ff_hot | 8.13 MHz | no crossing | 8.32 MHz | no crossing | - |
+| tt | 9.90 MHz | 3.48 MHz | 10.07 MHz | 4.60 MHz | 2.19 |
+| ss_cold | 8.33 MHz | 3.06 MHz | 8.54 MHz | 4.07 MHz | 2.10 |
+| ss_hot | 8.42 MHz | 2.88 MHz | 8.55 MHz | 4.04 MHz | 2.12 |
+| ff_hot | 12.09 MHz | 3.98 MHz | 12.27 MHz | 5.62 MHz | 2.18 |
 
 ### Model records
 
