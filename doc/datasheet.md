@@ -146,9 +146,9 @@ behind the wake curve below (ss_hot, 1.65 V, 1 mA, EN rising at 2.0 us),
 BIAS_EN rises at 3.5 us, AMP_EN at 6.5 us, PASS_EN at 8.5 us and PGOOD at
 27.5 us. VOUT stays near 0 V until about 11.6 us, then rises and is within
 2 % of 1.4 V from 13.4 us on, 11.4 us after EN, which leaves 14.1 us before
-PGOOD. The same corner at 10 mA (`signoff sim signoff/ldo.toml wake --corner
-ss_hot --at vdd=1.65 --at rload=140`) settles 11.4 us after EN, 14.1 us before
-PGOOD.
+PGOOD. At the same corner and 10 mA the clean-clone run's pgood_valid row
+gives 14.2 us between VOUT settling and PGOOD, so VOUT settles about 11.3 us
+after EN.
 
 When EN falls, at any point of the sequence, PGOOD and the three enables are
 cleared at once without waiting for CLK, VG is pulled to VIN and VOUT to 0 V.
