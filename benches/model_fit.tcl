@@ -4,6 +4,11 @@ namespace eval fit {
     variable pi [expr {acos(-1)}]
 }
 
+# a finite number: not text, nan or inf
+proc fit::finite {word} {
+    expr {[string is double -strict $word] && ![string match -nocase *nan* $word] && ![string match -nocase *inf* $word]}
+}
+
 # read a wrdata table: one header line of names, then rows of numbers
 proc fit::table {path} {
     if {![file readable $path]} {
@@ -20,7 +25,7 @@ proc fit::table {path} {
     foreach line [lrange $lines 1 end] {
         set row {}
         foreach word $line {
-            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+            if {![fit::finite $word]} {
                 error "table $path: '$word' is not a number"
             }
             lappend row [expr {double($word)}]
@@ -317,7 +322,7 @@ proc fit::worst {values} {
     }
     set worst {}
     foreach value $values {
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        if {![fit::finite $value]} {
             error "'$value' is not a number"
         }
         if {$worst eq "" || abs($value) > abs($worst)} {
@@ -331,7 +336,7 @@ proc fit::worst {values} {
 # reference's direction; a figure of the other sign comes out below -100 %
 proc fit::error_pct {value reference} {
     foreach number [list $value $reference] {
-        if {![string is double -strict $number] || [string match -nocase *nan* $number] || [string match -nocase *inf* $number]} {
+        if {![fit::finite $number]} {
             error "'$number' is not a number"
         }
     }
