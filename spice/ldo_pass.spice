@@ -55,7 +55,7 @@ XMCL VG CLG VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XMDP PDG CLG VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDN PDG CLG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold FB above VREF from AMP_EN
+* hold FB above VREF from AMP_EN (BIAS_EN in the core)
 * 15-42 uA at CLG = 0 (ss_cold-ff_hot), 2.5-7 times the 6 uA that holds FB at VREF
 * with VOUT at 0, so N1 stands high, and gm4 and Mp stay off, until PASS_EN rises;
 * it then fades with the clamp and leaks picoamperes at CLG = VIN
