@@ -191,6 +191,31 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - low
      - layout/primitives.tcl holds the drawing primitives that the three scripts source; flow/seq_netlist.tcl declares the kit cells to Yosys in their SPICE port order, with the bulk pins tied to the rails, and writes the netlist with write_spice
      - KLayout XOR of the three GDS before and after: no difference on any layer; signoff run of ldo_erramp, ldo_afb and ldo_sre: SIGNOFF PASS, the ldo_sre fault refused by LVS. The new netlist is the old one's graph; shutdown at tt 0.0013525 uA (27 C) and 0.0098036 uA (105 C) against 0.0013526 and 0.0098037 uA before; iq at tt 55.6047 uA with PGOOD at 26.506 us, as before; seq_reset 0 unknowns; fault count_not_cleared in a copy: the flow rebuilds the routed netlist, the writer turns it into 63 cells and seq_reset gives 264 unknowns (caught); tests/seq_netlist_test.tcl. Done
+   * - T1
+     - a PMOS input pair on the bandgap's emitters has no tail headroom at ss_cold, 1.65 V (VBE 0.76-0.85 V plus 0.78-1.02 V of Vsg)
+     - high
+     - planned: an NMOS pair checked at ss_hot, or a PMOS pair on taps of a split R2 near 0.4 V, with its offset gain in the trim range
+     - headroom record with ldo_ref at ss_cold and ss_hot, ref rows at every corner. Open, the reference is not built yet
+   * - T2
+     - a start-up that lets go once some current flows leaves about half of the mismatch samples at VBG near zero
+     - high
+     - planned: inject until VBG is above about 0.4 V
+     - ref_start row, 30 mismatch samples at every corner. Open, the reference is not built yet
+   * - T3
+     - the small PNP's curvature alone gives about 33 ppm/C against the 30 ppm/C box
+     - high
+     - planned: W3p40L3p40 units, 1 + 8 with dummies; R2/R1 from fine units
+     - ref_tempco row. Open, the reference is not built yet
+   * - T4
+     - 32 trim codes of 0.25 % reach +-3.9 %, short of the 5.8-7.2 % untrimmed spread
+     - high
+     - planned: six trim bits of at most 0.25 %, sized from the root-sum-square of both spreads with a step to spare
+     - trim search prints each sample's untrimmed parts; ref_trimmed row. Open, the reference is not built yet
+   * - T5
+     - a code chosen on VBG leaves VOUT +1.65 % at ss_cold for a sample at the error amplifier's +3 sigma
+     - high
+     - planned: the trim search closes ldo_core at 1 mA on ldo_ref and picks the code on VOUT by bisection
+     - ref_trimmed row; trim search bench. Open, the reference is not built yet
    * - T6
      - one fitted term cannot mend the model's supply path: its PSR reads 19 dB better at 100 kHz while its line step is twice worse
      - medium
@@ -205,9 +230,9 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - the VG target of 0.15 V in 50 ns needs 7-12 uA of net pull-down
      - medium
      - target relaxed to 0.1 us (4-6 uA). Twice stage 2's sink ratio cut the ramp's dip from 21.8 to 15.7 mV but took pm_afb to 18.6 deg (ss_cold, 500 uA, 100 pF, 1.95 V), so the target was not met within the pm_afb and iq rows
-     - function_typ (open, -1.83 % at tt), pm_afb_margin and iq rows; doc/design_failures.md, Light load
-
-Findings T1 to T5 of the review of the second-release plan concern the
-on-chip reference, which is not built yet, and have no row. The finding
-refuted in the review of the plan (fs as the worst corner for Mp's leakage)
-has none either.
+     - function_typ (open, -1.83 % at tt), pm_afb_margin and iq rows; Design failures, Light load
+   * - refuted
+     - Mp was said to leak most at fs, which no bench runs
+     - none
+     - none needed: single-device runs give ff as the worst (3.1 uA against 0.59 uA at fs, W 1000, L 0.15, 1.95 V, 27 C)
+     - ``make crossings`` runs shutdown at fs and sf, 1.95 V, 27 C: 0.0019 and 0.0014 uA on the final loop
