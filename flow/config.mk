@@ -23,7 +23,7 @@ export PLACE_DENSITY = 0.35
 
 # Build the clock tree of small buffers
 # The gate-level SPICE netlist simulates every cell of the tree at each clock
-# edge, and eleven registers at 1 MHz need no strong drive.
+# edge, and eighteen registers at 1 MHz need no strong drive.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 
 # Report each corner's slack after the final report

@@ -6,12 +6,16 @@ module ldo_seq #(
     parameter int PASS_CYCLES  = 2,   // amp_en to pass_en
     parameter int PGOOD_CYCLES = 19   // pass_en to pgood: the slowest wake, 10 mA at ss_hot and 1.65 V, settles 17.3 us after pass_en
 ) (
-    input  logic clk,
-    input  logic en,
-    output logic bias_en,
-    output logic amp_en,
-    output logic pass_en,
-    output logic pgood
+    input  logic       clk,
+    input  logic       en,
+    input  logic       ref_sel,
+    input  logic [5:0] trim,
+    output logic       bias_en,
+    output logic       amp_en,
+    output logic       pass_en,
+    output logic       pgood,
+    output logic       ref_en,
+    output logic [5:0] ref_trim
 );
 
   // Gated-clock edges after bias_en at which each output rises
@@ -59,6 +63,14 @@ module ldo_seq #(
       pass_en <= count >= WIDTH'(PASS_EDGE - 1);
       pgood   <= count >= WIDTH'(PGOOD_EDGE - 1);
     end
+
+  // Hold the reference mode and trim from the first gated edge to sleep
+  // The register takes its inputs on the gated clock, one cycle after
+  // bias_en. Clocked on en, each flop would release its clear and take its
+  // data at the same edge, a recovery violation.
+  always_ff @(posedge gated_clk or negedge en)
+    if (!en)              {ref_en, ref_trim} <= '0;
+    else if (count == '0) {ref_en, ref_trim} <= {ref_sel, trim};
 
 endmodule
 
