@@ -44,18 +44,39 @@ proc wake_times {t_en} {
         [expr {$bias + $amp + $pass + $pgood}]
 }
 
+# Plan REF_SEL and TRIM as one 7-bit code, REF_SEL first
+# Around a checked wake the code is the complement of the expected one until
+# halfway from bias_en to the first gated edge, and again from halfway to the
+# second, so that a sample at any other edge takes the wrong level of every bit.
+proc complement {code} {
+    string map {0 1 1 0} $code
+}
+proc sampled_code {t_en code} {
+    global code_steps
+    set bias [lindex [wake_times $t_en] 0]
+    lappend code_steps [expr {$t_en - 1.0}] [complement $code] [expr {$bias + 0.5}] $code \
+        [expr {$bias + 1.5}] [complement $code]
+}
+
 set en_steps {}
+set code_steps {}
 set checks {}
 set stops {}
 
 # a full wake, then EN low after PGOOD
 set t 2.25
+set code 1010110
+sampled_code $t $code
 lassign [wake_times $t] bias_at amp_at pass_at pgood_at
 set t_fall [expr {$pgood_at + 4.0}]
 lappend en_steps $t 1 $t_fall 0
 lappend checks [list wake "full wake" $t $t_fall]
+lappend checks [list register "REF_SEL and TRIM taken on the first gated edge and held" $t $t_fall $code]
 lappend checks [list band "VOUT within 2 % when PGOOD rises" $t $t_fall]
 lappend checks [list clear "EN low after PGOOD clears every output" $t_fall [expr {$t_fall + 6.0}]]
+
+# every register bit high from here, so that the aborts clear each one
+lappend code_steps [expr {$t_fall + 2.0}] 1111111
 
 # EN low in each state before PGOOD
 set t [expr {ceil($t_fall) + 5.25}]
@@ -72,11 +93,15 @@ foreach state {bias amp pass} {
     set t $t_next
 }
 
-# a wake after those aborts counts from zero
+# a wake after those aborts counts from zero and takes the other level of each bit
+set code [complement $code]
+sampled_code $t $code
 lassign [wake_times $t] bias_at amp_at pass_at pgood_at
 set t_fall [expr {$pgood_at + 3.0}]
 lappend en_steps $t 1 $t_fall 0
 lappend checks [list wake "wake after aborted wakes" $t $t_fall]
+lappend checks [list register "the next wake takes the new code" $t $t_fall $code]
+lappend code_steps [expr {$t_fall + 2.0}] 1111111
 set t [expr {ceil($t_fall) + 5.25}]
 
 # EN pulses shorter than a clock, without and with a rising edge inside
@@ -100,8 +125,9 @@ set t_fall [expr {$t_stop + 2.0}]
 set t_end [expr {$t_fall + 4.0}]
 lappend stops $t_stop $t_end
 lappend en_steps $t_fall 0
+lappend checks [list register "the code taken once the clock returns" $t_en $t_fall 1111111]
 lappend checks [list clear "EN low with the clock stopped clears every output" $t_fall $t_end]
-lappend checks [list nesting "pgood, pass_en, amp_en, bias_en nest at every instant"]
+lappend checks [list nesting "pgood, pass_en, amp_en, bias_en nest, and the register implies bias_en"]
 
 # Write the sources as PWL, 10 ns edges
 proc pwl {points} {
@@ -116,6 +142,29 @@ foreach {time level} $en_steps {
     set start [expr {$time * 1e-6}]
     lappend en_points $start [expr {$level ? 0 : $vdd}] [expr {$start + $edge}] [expr {$level ? $vdd : 0}]
 }
+
+# one source a code bit, starting low
+set code_names {select trim5 trim4 trim3 trim2 trim1 trim0}
+set code_points [dict create]
+foreach name $code_names {
+    dict set code_points $name [list 0 0]
+}
+set previous 0000000
+foreach {time code} $code_steps {
+    set start [expr {$time * 1e-6}]
+    foreach name $code_names old [split $previous ""] new [split $code ""] {
+        if {$old ne $new} {
+            dict lappend code_points $name $start [expr {$old * $vdd}] [expr {$start + $edge}] [expr {$new * $vdd}]
+        }
+    }
+    set previous $code
+}
+set code_sources ""
+foreach name $code_names {
+    append code_sources "V$name ${name}_source 0 pwl([pwl [dict get $code_points $name]])\n"
+    append code_sources "R$name ${name}_source $name 10k\n"
+}
+
 set clock_points [list 0 0]
 for {set k 0} {$k + 0.5 < $t_end} {incr k} {
     set rise [expr {$k + 0.5}]
@@ -144,6 +193,7 @@ if {![file readable $vvp]} {
 }
 
 # Write the deck
+set saved_register [join [lmap name $seq::register {set name v($name)}]]
 set deck [file join $run_dir seq_bench.sp]
 set handle [open $deck w]
 puts $handle "tahr_ldo sequencer bench
@@ -160,8 +210,11 @@ Rclk clk_source clk 10k
 Ven en_source 0 pwl([pwl $en_points])
 Ren en_source en 10k
 
+* reference mode and trim code through 10 kOhm
+$code_sources
 * sequencer and regulator model
-Xseq vin 0 en clk bias_en amp_en pass_en pgood ldo_seq_wrap
+Xseq vin 0 en clk select trim5 trim4 trim3 trim2 trim1 trim0 bias_en amp_en pass_en pgood
++ ref_en ref_trim5 ref_trim4 ref_trim3 ref_trim2 ref_trim1 ref_trim0 ldo_seq_wrap
 Nldo vin 0 vout vref bias_en amp_en pass_en fb n1 x vg tahr_ldo_model
 .model tahr_ldo_model tahr_ldo
 
@@ -170,12 +223,21 @@ Rload vout 0 1.4k
 Cload vout 0 100p
 Cpgood pgood 0 5f
 
+* the reference's enable, the selector and the trim switches, with their wire
+Cref_en ref_en 0 20f
+Cref_trim5 ref_trim5 0 15f
+Cref_trim4 ref_trim4 0 15f
+Cref_trim3 ref_trim3 0 15f
+Cref_trim2 ref_trim2 0 15f
+Cref_trim1 ref_trim1 0 15f
+Cref_trim0 ref_trim0 0 15f
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(clk) v(bias_en) v(amp_en) v(pass_en) v(pgood) v(vout)
+save v(en) v(clk) v(bias_en) v(amp_en) v(pass_en) v(pgood) v(vout) $saved_register
 tran 10n [format %.6gu $t_end] 0 20n
-wrdata [file join $run_dir seq_bench.txt] v(en) v(clk) v(bias_en) v(amp_en) v(pass_en) v(pgood) v(vout)
+wrdata [file join $run_dir seq_bench.txt] v(en) v(clk) v(bias_en) v(amp_en) v(pass_en) v(pgood) v(vout) $saved_register
 .endc
 .end"
 close $handle
@@ -197,7 +259,7 @@ if {[catch {seq::read_table [file join $run_dir seq_bench.txt]} table]} {
     puts stderr "seq_bench: $table"
     exit 1
 }
-foreach name {en clk bias_en amp_en pass_en pgood vout} {
+foreach name [concat {en clk vout} $seq::outputs] {
     if {![dict exists $table $name]} {
         puts stderr "seq_bench: the table has no $name"
         exit 1
@@ -234,6 +296,11 @@ foreach check $checks {
             } else {
                 set result [seq::check_band $table vout $t_pgood 1.372 1.428]
             }
+        }
+        register {
+            lassign $arguments from to code
+            set result [seq::check_register $table $threshold $period [expr {$from * 1e-6}] \
+                [expr {$to * 1e-6}] $code]
         }
         nesting {
             set result [seq::check_nesting $table $threshold]

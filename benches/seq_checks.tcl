@@ -7,7 +7,8 @@ namespace eval seq {
     variable skew_time 20e-9
     # a counted delay may differ from whole cycles by this share of a period
     variable cycle_tolerance 0.1
-    variable outputs {bias_en amp_en pass_en pgood}
+    variable register {ref_en ref_trim5 ref_trim4 ref_trim3 ref_trim2 ref_trim1 ref_trim0}
+    variable outputs [concat {bias_en amp_en pass_en pgood} $register]
 }
 
 # Read a wrdata table with one scale and a header of vector names
@@ -172,12 +173,17 @@ proc seq::check_quiet {table threshold from to} {
     return [list 1 "no output rises from [us $from] to [us $to] us"]
 }
 
-# Check pgood => pass_en => amp_en => bias_en at every sample
+# Check pgood => pass_en => amp_en => bias_en at every sample, and that
+# each register output implies bias_en
 # A violation that lasts less than skew_time is taken as buffer skew.
 proc seq::check_nesting {table threshold} {
     variable skew_time
+    variable register
     set times [dict get $table time]
     set pairs {pgood pass_en pass_en amp_en amp_en bias_en}
+    foreach output $register {
+        lappend pairs $output bias_en
+    }
     foreach {inner outer} $pairs {
         set start ""
         foreach time $times a [dict get $table $inner] b [dict get $table $outer] {
@@ -196,6 +202,49 @@ proc seq::check_nesting {table threshold} {
         }
     }
     return [list 1 "every output implies the one before it"]
+}
+
+# Check that the register takes its code on the first gated edge after
+# bias_en and holds it until t_end
+# code: the expected level of each register output, ref_en first, as a
+# string of 0 and 1. Returns {ok message}.
+proc seq::check_register {table threshold period t_en t_end code} {
+    variable cycle_tolerance
+    variable register
+    if {![regexp {^[01]+$} $code] || [string length $code] != [llength $register]} {
+        error "code '$code' is not [llength $register] bits"
+    }
+    set times [dict get $table time]
+    set bias [first_edge [edges $times [dict get $table bias_en] $threshold] rise $t_en $t_end]
+    if {$bias eq ""} {
+        return [list 0 "bias_en does not rise between [us $t_en] and [us $t_end] us"]
+    }
+    foreach output $register level [split $code ""] {
+        set values [dict get $table $output]
+        if {[value_at $times $values $t_en] > $threshold} {
+            return [list 0 "$output is high when EN rises at [us $t_en] us"]
+        }
+        set edges [edges $times $values $threshold]
+        set rise [first_edge $edges rise $t_en $t_end]
+        if {!$level} {
+            if {$rise ne ""} {
+                return [list 0 "$output rises at [us $rise] us with its input low at the sample"]
+            }
+            continue
+        }
+        if {$rise eq ""} {
+            return [list 0 "$output does not rise between [us $t_en] and [us $t_end] us"]
+        }
+        set cycles [expr {($rise - $bias) / $period}]
+        if {abs($cycles - 1) > $cycle_tolerance} {
+            return [list 0 [format "%s rises %.2f cycles after bias_en, not 1" $output $cycles]]
+        }
+        set fall [first_edge $edges fall $rise $t_end]
+        if {$fall ne ""} {
+            return [list 0 "$output falls at [us $fall] us while EN is high"]
+        }
+    }
+    return [list 1 "code $code taken at [us [expr {$bias + $period}]] us, held to [us $t_end] us"]
 }
 
 # Check that a signal lies within a band at a time

@@ -2,7 +2,8 @@
 # Usage: tclsh benches/seq_reset.tcl -rtl FILE -netlist FILE ?-work FOLDER?
 #
 # The testbench runs on the RTL and on the routed netlist with the kit's cell
-# models; unknowns is the sum of the outputs found X or Z in both.
+# models; unknowns is the sum of the outputs found X or Z in both. A known
+# register level that differs from the code it should hold fails the run.
 
 set testbench [file join [file dirname [info script]] seq_reset_tb.sv]
 set cell_models $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -56,7 +57,7 @@ proc run_view {view sources defines} {
 
     # Read the testbench's own count
     set counts [dict create]
-    foreach name {checks unknowns} {
+    foreach name {checks unknowns register_checks wrong} {
         set matches [regexp -all -inline -line "^seq_reset_tb: $name = (\\d+)\$" $output]
         if {[llength $matches] != 2} {
             fail "$view: the simulation printed no single count of $name"
@@ -64,6 +65,11 @@ proc run_view {view sources defines} {
         dict set counts $name [lindex $matches 1]
     }
     if {[dict get $counts checks] == 0} { fail "$view: no output was checked" }
+    if {[dict get $counts register_checks] == 0} { fail "$view: the register was not checked" }
+    if {[dict get $counts wrong] > 0} {
+        fail "$view: the register held a wrong level at [dict get $counts wrong] of [dict get $counts register_checks] checks"
+    }
+    puts "seq_reset: $view: register right at [dict get $counts register_checks] checks"
     puts "seq_reset: $view: [dict get $counts unknowns] unknown of [dict get $counts checks] outputs checked"
     return [dict get $counts unknowns]
 }

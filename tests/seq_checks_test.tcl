@@ -53,10 +53,21 @@ proc logic_table {signals end_us {step_ns 50}} {
 }
 
 # a wake from EN at 2 us, as the RTL's counts give it
+# The register takes the code 1010110 on the edge after bias_en.
 proc wake_signals {{bias 3.5} {amp 6.5} {pass 8.5} {pgood 27.5} {fall 32.0}} {
-    dict create en [list 2.0 1 $fall 0] bias_en [list $bias 1 $fall 0] \
+    set signals [dict create en [list 2.0 1 $fall 0] bias_en [list $bias 1 $fall 0] \
         amp_en [list $amp 1 $fall 0] pass_en [list $pass 1 $fall 0] \
-        pgood [list $pgood 1 $fall 0]
+        pgood [list $pgood 1 $fall 0]]
+    register_signals signals 1010110 [expr {$bias + 1.0}] $fall
+    return $signals
+}
+
+# Set the register outputs of a signal dict to a code from sample to fall
+proc register_signals {name code sample fall} {
+    upvar 1 $name signals
+    foreach output $seq::register level [split $code ""] {
+        dict set signals $output [expr {$level ? [list $sample 1 $fall 0] : {}}]
+    }
 }
 
 proc verdict {result} {
@@ -139,6 +150,58 @@ equal "pgood before pass_en" {verdict [seq::check_nesting [logic_table $inverted
 set inverted [wake_signals]
 dict set inverted amp_en {6.5 1 20.0 0}
 equal "amp_en low under pass_en" {verdict [seq::check_nesting [logic_table $inverted 35] $threshold]} 0
+
+puts "seq_checks tests: register"
+set code 1010110
+equal "the code on the edge after bias_en" {
+    verdict [seq::check_register $good $threshold $period 2e-6 32e-6 $code]
+} 1
+equal "the register's message" {
+    lindex [seq::check_register $good $threshold $period 2e-6 32e-6 $code] 1
+} "code 1010110 taken at 4.501 us, held to 32.000 us"
+set early [wake_signals]
+register_signals early $code 3.5 32.0
+equal "the code taken with bias_en" {
+    verdict [seq::check_register [logic_table $early 35] $threshold $period 2e-6 32e-6 $code]
+} 0
+set late [wake_signals]
+register_signals late $code 5.5 32.0
+equal "the code taken one edge late" {
+    verdict [seq::check_register [logic_table $late 35] $threshold $period 2e-6 32e-6 $code]
+} 0
+equal "a bit low where the code is high" {
+    verdict [seq::check_register $good $threshold $period 2e-6 32e-6 1110110]
+} 0
+equal "a bit high where the code is low" {
+    verdict [seq::check_register $good $threshold $period 2e-6 32e-6 0010110]
+} 0
+set dropped [wake_signals]
+dict set dropped ref_trim4 {4.5 1 20.0 0}
+equal "a bit that falls while EN is high" {
+    verdict [seq::check_register [logic_table $dropped 35] $threshold $period 2e-6 32e-6 $code]
+} 0
+set stale [wake_signals]
+dict set stale ref_trim1 {1.0 1 32.0 0}
+equal "a bit already high when EN rises" {
+    verdict [seq::check_register [logic_table $stale 35] $threshold $period 2e-6 32e-6 $code]
+} 0
+equal "no bias_en in the window" {
+    verdict [seq::check_register $good $threshold $period 4e-6 32e-6 $code]
+} 0
+refuses "a code of six bits" {seq::check_register $good $threshold $period 2e-6 32e-6 101011} "*not 7 bits*"
+refuses "a code that is not binary" {
+    seq::check_register $good $threshold $period 2e-6 32e-6 10102x0
+} "*not 7 bits*"
+set kept [wake_signals]
+dict set kept ref_trim3 {4.5 1 32.3 0}
+equal "a register bit kept 300 ns after EN falls" {
+    verdict [seq::check_clear [logic_table $kept 35] $threshold 32e-6 35e-6]
+} 0
+set unnested [wake_signals]
+dict set unnested ref_en {4.5 1 33.0 0}
+equal "ref_en high with bias_en low" {
+    verdict [seq::check_nesting [logic_table $unnested 35] $threshold]
+} 0
 
 puts "seq_checks tests: band and rise time"
 set level [dict create time {0 1e-6 2e-6} vout {1.0 1.4 1.5}]

@@ -7,16 +7,20 @@ file mkdir $work
 
 # Each case: name, RTL, netlist, expected unknowns or fail
 # The testbench checks each output 54 times, so one output that is never
-# known gives 54 in each view.
+# known gives 54 in each view. A register that takes the code at the wrong
+# edge, or keeps it in sleep, fails the run.
 set tests {
-    known            known.sv    known.sv       0
-    rtl_x            pgood_x.sv  known.sv       54
-    netlist_z        known.sv    amp_en_z.sv    54
-    both             pgood_x.sv  amp_en_z.sv    108
-    fatal            known.sv    fatal.sv       fail
-    early_finish     early_finish.sv known.sv   fail
-    garbled          known.sv    garbled.sv     fail
-    missing_netlist  known.sv    absent.sv      fail
+    known            known.sv                known.sv                 0
+    rtl_x            pgood_x.sv              known.sv                 54
+    netlist_z        known.sv                amp_en_z.sv              54
+    both             pgood_x.sv              amp_en_z.sv              108
+    register_x       register_x.sv           known.sv                 54
+    every_edge       register_every_edge.sv  known.sv                 fail
+    not_cleared      known.sv                register_not_cleared.sv  fail
+    fatal            known.sv                fatal.sv                 fail
+    early_finish     early_finish.sv         known.sv                 fail
+    garbled          known.sv                garbled.sv               fail
+    missing_netlist  known.sv                absent.sv                fail
 }
 
 set passed 0

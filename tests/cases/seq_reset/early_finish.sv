@@ -2,15 +2,19 @@
 `timescale 1ns / 1ps
 
 module ldo_seq (
-    input  logic clk,
-    input  logic en,
-    output logic bias_en,
-    output logic amp_en,
-    output logic pass_en,
-    output logic pgood
+    input  logic       clk,
+    input  logic       en,
+    input  logic       ref_sel,
+    input  logic [5:0] trim,
+    output logic       bias_en,
+    output logic       amp_en,
+    output logic       pass_en,
+    output logic       pgood,
+    output logic       ref_en,
+    output logic [5:0] ref_trim
 );
 
-  assign {bias_en, amp_en, pass_en, pgood} = 4'b0000;
+  assign {bias_en, amp_en, pass_en, pgood, ref_en, ref_trim} = '0;
   initial #10 $finish;
 
 endmodule

@@ -1,0 +1,32 @@
+// Reset test case: the register has no clear
+`timescale 1ns / 1ps
+
+module ldo_seq (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       ref_sel,
+    input  logic [5:0] trim,
+    output logic       bias_en,
+    output logic       amp_en,
+    output logic       pass_en,
+    output logic       pgood,
+    output logic       ref_en,
+    output logic [5:0] ref_trim
+);
+
+  assign amp_en  = 1'b0;
+  assign pass_en = 1'b0;
+  assign pgood   = 1'b0;
+
+  logic taken;
+  always_ff @(posedge clk or negedge en)
+    if (!en) {bias_en, taken} <= '0;
+    else begin
+      bias_en <= 1'b1;
+      taken   <= bias_en;
+    end
+
+  always_ff @(posedge clk)
+    if (en && bias_en && !taken) {ref_en, ref_trim} <= {ref_sel, trim};
+
+endmodule
