@@ -6,14 +6,33 @@ tahr_ldo quiescent current
 Vin vin 0 {vdd}
 
 * reference, clock and enable through 10 kOhm, 10 ns edges
-Vref vref_src 0 0.5
+Vref vref_src 0 {ref_sel > 0.5 ? 0.3 : 0.5}
 Rref vref_src vref 10k
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
 Rclk clk_src clk 10k
 Ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
 Ren en_src en 10k
 
-Xdut vin 0 vout vref clk en pgood tahr_ldo
+* reference mode and trim code at VIN logic through 10 kOhm
+* ref_sel = 1 takes the on-chip reference; the pin is then held at 0.3 V, so
+* that a leak from it would show in VOUT
+.param ref_sel=0 trim=32
+Vselect select_src 0 {vdd*ref_sel}
+Rselect select_src select 10k
+Vtrim5 trim5_src 0 {vdd*(floor(trim/32) - 2*floor(trim/64))}
+Rtrim5 trim5_src trim5 10k
+Vtrim4 trim4_src 0 {vdd*(floor(trim/16) - 2*floor(trim/32))}
+Rtrim4 trim4_src trim4 10k
+Vtrim3 trim3_src 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
+Rtrim3 trim3_src trim3 10k
+Vtrim2 trim2_src 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
+Rtrim2 trim2_src trim2 10k
+Vtrim1 trim1_src 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
+Rtrim1 trim1_src trim1 10k
+Vtrim0 trim0_src 0 {vdd*(floor(trim/1) - 2*floor(trim/2))}
+Rtrim0 trim0_src trim0 10k
+
+Xdut vin 0 vout vref clk en pgood select trim5 trim4 trim3 trim2 trim1 trim0 tahr_ldo
 
 * resolve the logic cells' inner nodes
 * Their charge is below the default chgtol, so trapezoidal steps of 1 ns or
