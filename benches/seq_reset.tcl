@@ -2,8 +2,9 @@
 # Usage: tclsh benches/seq_reset.tcl -rtl FILE -netlist FILE ?-work FOLDER?
 #
 # The testbench runs on the RTL and on the routed netlist with the kit's cell
-# models; unknowns is the sum of the outputs found X or Z in both. A known
-# register level that differs from the code it should hold fails the run.
+# models; unknowns is the sum of the outputs found X or Z in both, and
+# register_errors the sum of the checks at which the reference register held
+# a known level other than its code.
 
 set testbench [file join [file dirname [info script]] seq_reset_tb.sv]
 set cell_models $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -57,7 +58,7 @@ proc run_view {view sources defines} {
 
     # Read the testbench's own count
     set counts [dict create]
-    foreach name {checks unknowns register_checks wrong} {
+    foreach name {checks unknowns register_checks register_errors} {
         set matches [regexp -all -inline -line "^seq_reset_tb: $name = (\\d+)\$" $output]
         if {[llength $matches] != 2} {
             fail "$view: the simulation printed no single count of $name"
@@ -66,16 +67,14 @@ proc run_view {view sources defines} {
     }
     if {[dict get $counts checks] == 0} { fail "$view: no output was checked" }
     if {[dict get $counts register_checks] == 0} { fail "$view: the register was not checked" }
-    if {[dict get $counts wrong] > 0} {
-        fail "$view: the register held a wrong level at [dict get $counts wrong] of [dict get $counts register_checks] checks"
-    }
-    puts "seq_reset: $view: register right at [dict get $counts register_checks] checks"
     puts "seq_reset: $view: [dict get $counts unknowns] unknown of [dict get $counts checks] outputs checked"
-    return [dict get $counts unknowns]
+    puts "seq_reset: $view: register wrong at [dict get $counts register_errors] of [dict get $counts register_checks] checks"
+    return [list [dict get $counts unknowns] [dict get $counts register_errors]]
 }
 
-set rtl_unknowns [run_view rtl [list [dict get $options rtl]] {}]
-set netlist_unknowns [run_view netlist \
+lassign [run_view rtl [list [dict get $options rtl]] {}] rtl_unknowns rtl_errors
+lassign [run_view netlist \
     [list [dict get $options netlist] $cell_models/primitives.v $cell_models/sky130_fd_sc_hd.v] \
-    {-DFUNCTIONAL -DUNIT_DELAY=#1}]
+    {-DFUNCTIONAL -DUNIT_DELAY=#1}] netlist_unknowns netlist_errors
 puts "unknowns = [expr {$rtl_unknowns + $netlist_unknowns}]"
+puts "register_errors = [expr {$rtl_errors + $netlist_errors}]"

@@ -17,7 +17,7 @@ module seq_reset_tb;
   int checks;
   int unknowns;
   int register_checks;
-  int wrong;
+  int register_errors;
 
   ldo_seq dut (
       .clk     (clk),
@@ -68,7 +68,7 @@ module seq_reset_tb;
     for (int bit_index = 0; bit_index < 7; bit_index++) begin
       if ((held[bit_index] === 1'b0 || held[bit_index] === 1'b1)
           && held[bit_index] !== expected[bit_index]) begin
-        wrong++;
+        register_errors++;
         $display("seq_reset_tb: %0d ns %s: register %b, expected %b", $time, step,
                  held, expected);
         break;
@@ -105,7 +105,7 @@ module seq_reset_tb;
     checks          = 0;
     unknowns        = 0;
     register_checks = 0;
-    wrong           = 0;
+    register_errors = 0;
     clock_on        = 1'b0;
 
     // Start with EN, the code and every register unknown
@@ -153,7 +153,7 @@ module seq_reset_tb;
     $display("seq_reset_tb: checks = %0d", checks);
     $display("seq_reset_tb: unknowns = %0d", unknowns);
     $display("seq_reset_tb: register_checks = %0d", register_checks);
-    $display("seq_reset_tb: wrong = %0d", wrong);
+    $display("seq_reset_tb: register_errors = %0d", register_errors);
     $finish;
   end
 
