@@ -488,6 +488,16 @@ D (a numerical hold violation): amp_en, pass_en and pgood came after 2, 1 and
 not cure it; a 0.2 ns maximum step did. Decks that wake the gate-level view
 (iq) use 0.2 ns; the sleep deck uses 0.5 ns.
 
+### Register check that stopped the reset test
+The first reset test of the REF_SEL and TRIM register stopped with an error
+when the register held a wrong level. Both planted faults of the sequencer
+were then caught only because the command exited non-zero (the count's clear
+left out gave 3 wrong levels, the register's clear left out gave 2), and the
+fault check does not count a run that stops as a catch. The test now prints
+register_errors beside unknowns and exits normally, and the row seq_register
+holds it at 0. The two faults now give 545 and 84 unknowns, with 3 and 4
+register errors.
+
 ## iq and shutdown benches past their time limit in CI
 
 With the drawn cells merged, the iq bench (whole macro, gate-level sequencer, fixed 0.2 ns steps over 32 us) did not finish in 20 minutes on a loaded 8-core run, and shutdown missed it as well once other runs shared the machine. The cause was the kit cells' inner nodes, whose charge lies below ngspice's default chgtol of 10 fC. The step control then ignores them, and with trapezoidal steps of 1 ns or more the counter skips or doubles edges (PGOOD at 23.5 us instead of 26.5 us, or never). Fixed steps of 0.2 ns only hid this. Both decks now set method=gear and chgtol=1e-16 and allow steps of up to 5 ns. iq at tt took 7.6 minutes instead of more than 20 on the same machine and gave 55.48 uA, as before (55.49 uA at fixed 0.5 ns). The iq bench now gives no figure when PGOOD is not at its count (26.5 us).
