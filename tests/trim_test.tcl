@@ -101,7 +101,7 @@ equal "carry: the code below the carry" {search $carry 1.4} 31
 report "carry: within 8 points" [expr {$asked <= 8}] "asked $asked"
 lassign [sweep $carry 1] misses most
 equal "carry sweep agrees with every code asked" {set misses} {}
-report "carry sweep asks at most 9 points" [expr {$most <= 9}] "asked $most"
+report "carry sweep asks at most 8 points" [expr {$most <= 8}] "asked $most"
 
 # values that are not numbers
 proc garbled {code} {
@@ -143,7 +143,8 @@ near "worst is the one at 27 C" {figure $room vout_err_pct} -0.8 1e-9
 near "reference's own error" {figure $figures ref_err_pct} -2.0 1e-9
 near "regulator's own error" {figure $figures core_err_pct} [expr {100.0*(1.3916/1.372 - 1)}] 1e-9
 near "untrimmed error" {figure $figures untrimmed_err_pct} -0.6 1e-9
-near "larger step" {figure $figures step_pct} 0.25 1e-9
+near "larger step given first" {figure $figures step_pct} 0.25 1e-9
+near "larger step given second" {figure [trim::figures $held $nominal {0.0030 -0.0036} 1.4] step_pct} [expr {100.0*0.0036/1.4}] 1e-9
 report "no step without neighbours" [expr {![dict exists $swapped step_pct]}] "step_pct printed"
 near "VBG's box" {figure $figures vbg_box_pct} 0.3 1e-9
 set drift [expr {100.0*(1.3930/(2.8*0.4990) - 1) - 100.0*(1.4014/1.4 - 1)}]
