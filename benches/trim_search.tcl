@@ -170,12 +170,9 @@ proc trim::run {measure {target 1.4} {direction 1}} {
     array unset measured
     set points 0
 
-    # pick the code at room temperature
+    # pick the code at room temperature, the nominal code asked first
     set found [trim::search [list trim::room_vout $measure] $target $direction]
     set code [dict get $found code]
-    if {![info exists measured($nominal,$room)]} {
-        trim::point $measure $nominal $room
-    }
 
     # hold it at both temperature ends
     foreach temperature $extremes {
