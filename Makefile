@@ -23,7 +23,7 @@ include model/model.mk
 # records outside CI
 .PHONY: headroom
 headroom:
-	signoff sim signoff/ldo.toml headroom --corner ss_cold --schematic
+	signoff sim signoff/ldo.toml headroom --corner ss_cold,ss_hot --schematic
 
 # wake into 10 mA at every corner and both supply ends
 .PHONY: wake-loaded

@@ -8,6 +8,11 @@ Xdut vin 0 vout vref vin vin vin fb fb sns sns ldo_core
 Cload vout 0 100p
 Iload vout 0 10m
 
+* on-chip reference beside the core, nominal code, in its started state
+Xref vin 0 vin vin 0 0 0 0 0 vbg ldo_ref
+Cvbg vbg 0 237f
+.nodeset v(xref.vp)=0.3 v(vbg)=0.5 v(xref.a)=0.65 v(xref.b)=0.65
+
 * Run with --schematic: the extracted cells lose the device names read here.
 .control
 op
@@ -123,6 +128,52 @@ let headroom_bias_sink = @m.xdut.xbias.xmea.msky130_fd_pr__nfet_01v8[vds] - @m.x
 echo "headroom_bias_sink_v = $&headroom_bias_sink"
 if headroom_bias_sink lt least
   let least = headroom_bias_sink
+end
+let vbg_op = v(vbg)
+echo "vbg_op_v = $&vbg_op"
+if vbg_op lt 0.4
+  echo "error: ldo_ref is not in its started state"
+  quit 1
+end
+let headroom_ref_tail = @m.xref.xnt1.msky130_fd_pr__nfet_01v8[vds] - @m.xref.xnt1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "headroom_ref_tail_v = $&headroom_ref_tail"
+if headroom_ref_tail lt least
+  let least = headroom_ref_tail
+end
+let headroom_ref_pair_a = @m.xref.xna.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xref.xna.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "headroom_ref_pair_a_v = $&headroom_ref_pair_a"
+if headroom_ref_pair_a lt least
+  let least = headroom_ref_pair_a
+end
+let headroom_ref_pair_b = @m.xref.xnb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xref.xnb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "headroom_ref_pair_b_v = $&headroom_ref_pair_b"
+if headroom_ref_pair_b lt least
+  let least = headroom_ref_pair_b
+end
+let headroom_ref_load = @m.xref.xlb.msky130_fd_pr__pfet_01v8[vds] - @m.xref.xlb.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_ref_load_v = $&headroom_ref_load"
+if headroom_ref_load lt least
+  let least = headroom_ref_load
+end
+let headroom_ref_stage2_source = @m.xref.xlc.msky130_fd_pr__pfet_01v8[vds] - @m.xref.xlc.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_ref_stage2_source_v = $&headroom_ref_stage2_source"
+if headroom_ref_stage2_source lt least
+  let least = headroom_ref_stage2_source
+end
+let headroom_ref_stage2_sink = @m.xref.xsk.msky130_fd_pr__nfet_01v8[vds] - @m.xref.xsk.msky130_fd_pr__nfet_01v8[vdsat]
+echo "headroom_ref_stage2_sink_v = $&headroom_ref_stage2_sink"
+if headroom_ref_stage2_sink lt least
+  let least = headroom_ref_stage2_sink
+end
+let headroom_ref_branch_a = @m.xref.xma.msky130_fd_pr__pfet_01v8[vds] - @m.xref.xma.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_ref_branch_a_v = $&headroom_ref_branch_a"
+if headroom_ref_branch_a lt least
+  let least = headroom_ref_branch_a
+end
+let headroom_ref_branch_vbg = @m.xref.xm3.msky130_fd_pr__pfet_01v8[vds] - @m.xref.xm3.msky130_fd_pr__pfet_01v8[vdsat]
+echo "headroom_ref_branch_vbg_v = $&headroom_ref_branch_vbg"
+if headroom_ref_branch_vbg lt least
+  let least = headroom_ref_branch_vbg
 end
 echo "headroom_min_v = $&least"
 .endc

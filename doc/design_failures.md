@@ -499,3 +499,78 @@ plain synthesis. iq and shutdown at tt then ran past their 20-minute limit
 now the kit's plain fill cells, which hold no device, and the clock tree is
 built of clkbuf_2 cells (48 cells). shutdown at tt, 1.95 V, 27 C then ran in
 16 minutes (0.00135 uA); iq at tt still timed out at 20 minutes, before the gear steps below; with them it took 12 minutes alone (55.6 uA), and its time limit is 30 minutes.
+
+## Reference
+
+### PMOS pair on taps of R2, one stage onto the gate line
+The first amplifier took its inputs from taps of R2 at 0.55 of VBE and drove
+the sources' gate line VP from a current-mirror stage. The loop crossed at
+1.6-1.8 MHz with a negative margin: each tap sees about 0.37 MOhm of R2 and
+the 160 um^2 input pair loads it with 0.52 pF, which puts poles at 0.3-1 MHz.
+A MIM capacitor across the upper part of each R2 flattened the taps, but the
+spread of VBG was 7.8 % sigma over 20 samples at tt, because the output
+mirrors' mismatch reaches the input undivided (1.37 mV sigma at the emitters
+would have been needed, 7.3 mV was seen).
+
+### Two stages from the taps: a dead amplifier during start-up
+With a second stage and a Miller capacitor the loop had 56-69 deg, but the
+pair's common source has to rise by about 1 V into 1 pF from a 0.5 uA tail
+before the amplifier can act. VBG overshot to 1.1-1.3 V at tt, the slewing
+loop then drove the core below the point where the PNPs conduct, and the
+start-up relaxed with a period near 0.6 us. The pair's gate capacitance also
+pumped the taps 0.2-0.3 V above k VBE during each injection. The kept design
+takes an NMOS pair (low threshold) straight on the emitters: no taps, the
+common source follows the emitters, and the offset is multiplied by R3/R1
+alone.
+
+### Start-up detector read by an NMOS of the kit's threshold
+The detector's output S reached only 0.63 V at ss_cold (its PMOS pair sits
+one Vsg above VBG = 0), and the 0.42/1 NMOS that read it stayed off: at
+ss_cold the reference never started. The kept detector has an NMOS pair and a
+PMOS mirror, so S swings to VIN when the core has started and is held low by
+a pull-down while the pair is still off.
+
+### Detector on the voltage across R1
+Comparing B with E8 (the PTAT drop across R1) released too early: during a
+fast injection B charges ahead of E8, which carries the eight PNPs'
+capacitance behind R1, and B - E8 reached 0.34 V with VBG at 0.21 V. B then
+stayed above A for about 1 us, the amplifier took the current away and VBG
+settled at 0.105 V at tt. The kept detector compares VBG with the tap TS at
+0.42 of VBE.
+
+### Second stage left free during injection
+While the injector pulled VP down, the Miller capacitor dragged the second
+stage's input (X1 to -0.5 V in the two-stage version, Y1 to the rail in the
+kept one). On release the wound-up stage pulled VP up past its operating
+point, B - E8 fell to 0-10 mV and the detector fired again: a relaxation of
+about 0.6 us at tt and ff_hot. Y1 is now shorted to Y0 while injecting, so
+the second stage is balanced when the detector lets go.
+
+### Undegenerated second stage
+A 1/2 PMOS as the second stage gave gain margins of 9-12 dB, but its
+systematic offset moved from 0.51 to 0.08 mV between -40 and 105 C at tt and
+the box came to 24.7-32.7 ppm/C. A degenerated double copy of the load keeps
+the offset within 0.11 mV over temperature; with R2 at 139 units the box is
+17.1 ppm/C at 1.65 V and 20.6 ppm/C at 1.95 V. The price is a gain margin of
+3.7 dB at ss_cold (7.4-7.5 dB at the hot corners).
+
+### Line sensitivity at ss_cold (not met)
+ref_line is 0.29 %/V at ss_cold against 0.1 %/V (0.024-0.051 %/V at the other
+corners). At 1.65 V and -40 C the gate line rests at 0.22 V and the input pair
+keeps only 0.10-0.12 V above Vdsat: its offset moves by 0.054 mV from 1.65 to
+1.95 V (0.24 mV in VBG) and the branch sources' drain voltages add about
+0.2 mV. Wider loads with less degeneration (12/2 over 20 units) brought it to
+0.0999 %/V but the start at ss_cold to 5.0 us; a longer or narrower pair left
+0.18-0.23 %/V; 24 units under each source gave 0.46 %/V, because the gate line
+then falls to where the second stage's sink leaves saturation. Cascoded branch
+sources with a bias that follows VIN are the next step.
+
+### Start-up time at ss_cold (not met)
+ref_start holds at tt (at most 2.16 us), ss_hot (2.88 us) and ff_hot
+(2.24 us) in 30 samples each, and every one of the 120 samples starts, but 16
+of 30 samples at ss_cold take 3.0-3.63 us. The injector (about 1 uA from the
+detector's bias) pulls VP to 0.05 V, below its 0.22 V rest, before VBG
+crosses TS, so VBG peaks at 0.83 V and the loop needs 1.5-2 us to recover. A
+stronger injector shortens the descent but deepens the overshoot; a release
+from a node that leads VBG, or an injector that weakens as VP nears its rest,
+is the next step.
