@@ -160,7 +160,7 @@ echo "headroom_ref_stage2_source_v = $&headroom_ref_stage2_source"
 if headroom_ref_stage2_source lt least
   let least = headroom_ref_stage2_source
 end
-let headroom_ref_stage2_sink = @m.xref.xsk.msky130_fd_pr__nfet_01v8[vds] - @m.xref.xsk.msky130_fd_pr__nfet_01v8[vdsat]
+let headroom_ref_stage2_sink = @m.xref.xsk1.msky130_fd_pr__nfet_01v8[vds] - @m.xref.xsk1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "headroom_ref_stage2_sink_v = $&headroom_ref_stage2_sink"
 if headroom_ref_stage2_sink lt least
   let least = headroom_ref_stage2_sink

@@ -189,13 +189,17 @@ XRLB_30 RLB_20 SLB VSS ldo_ref_u10
 * drive the gate line
 * B up pulls Y1 down, XLC lifts VP and the branches lose current: the R1 side
 * has the higher impedance, so the loop is negative. XLC is a double copy of the
-* load at the same density, so Y1 rests within 25 mV of Y0 at every corner
+* load at the same density, and the sink is two units of the tail's 4/4, so Y1
+* rests at Y0. A single 8/4 sink ran 14 % above the tail and held Y1 23 mV under
+* Y0, which the pair near its knee at 1.65 V turned into an offset that moved
+* with VIN (0.29 %/V at ss_cold)
 * 15 units under XLC, half of each load's 30
 XRLC_10 VIN RLC_10 VSS ldo_ref_u10
 XRLC_14 RLC_10 RLC_14 VSS ldo_ref_u4
 XRLC_15 RLC_14 SLC VSS ldo_ref_u1
 XLC VP Y1 SLC VIN sky130_fd_pr__pfet_01v8 w=12.0 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSK VP NTD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSK1 VP NTD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSK2 VP NTD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensate
 * 0.65 pF Miller capacitor with 60 units (0.66 MOhm) in series for a left-half-plane

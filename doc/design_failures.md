@@ -564,23 +564,70 @@ the offset within 0.11 mV over temperature; with R2 at 139 units the box is
 17.1 ppm/C at 1.65 V and 20.6 ppm/C at 1.95 V. The price is a gain margin of
 3.7 dB at ss_cold (7.4-7.5 dB at the hot corners).
 
-### Line sensitivity at ss_cold (not met)
-ref_line is 0.29 %/V at ss_cold against 0.1 %/V (0.024-0.051 %/V at the other
-corners). At 1.65 V and -40 C the gate line rests at 0.22 V and the input pair
-keeps only 0.10-0.12 V above Vdsat: its offset moves by 0.054 mV from 1.65 to
-1.95 V (0.24 mV in VBG) and the branch sources' drain voltages add about
-0.2 mV. Wider loads with less degeneration (12/2 over 20 units) brought it to
-0.0999 %/V but the start at ss_cold to 5.0 us; a longer or narrower pair left
-0.18-0.23 %/V; 24 units under each source gave 0.46 %/V, because the gate line
-then falls to where the second stage's sink leaves saturation. Cascoded branch
-sources with a bias that follows VIN are the next step.
+### Line sensitivity at ss_cold
+ref_line was 0.29 %/V at ss_cold against 0.1 %/V (0.024-0.051 %/V at the
+other corners). Operating points at 1.65 and 1.95 V show every branch source
+and bias device in saturation, and the copy M3 follows MA within 0.011 %. The
+cause was the second stage's sink. XSK, one 8/4 device, sank 403 nA against the
+353 nA of the two 4/4 tail units (it is binned apart from them), so XLC ran
+14 % above twice the load current and Y1 sat 23 mV under Y0. The input pair
+keeps only 0.10 V above Vdsat at 1.65 V (gain gm/gds of 86), which turned that
+difference into -247 uV of offset between A and B. At 1.95 V the pair's gain
+rose to 150 and XSK's current rose 3.9 % with its drain on VP, so the offset
+became -193 uV. The 54 uV step, times R3/R1, was 0.35 of the 0.44 mV that VBG
+lost.
 
-### Start-up time at ss_cold (not met)
-ref_start holds at tt (at most 2.16 us), ss_hot (2.88 us) and ff_hot
-(2.24 us) in 30 samples each, and every one of the 120 samples starts, but 16
-of 30 samples at ss_cold take 3.0-3.63 us. The injector (about 1 uA from the
-detector's bias) pulls VP to 0.05 V, below its 0.22 V rest, before VBG
-crosses TS, so VBG peaks at 0.83 V and the loop needs 1.5-2 us to recover. A
-stronger injector shortens the descent but deepens the overshoot; a release
-from a node that leads VBG, or an injector that weakens as VP nears its rest,
-is the next step.
+Wider loads with less degeneration (12/2 over 20 units) had brought it to
+0.0999 %/V but the start at ss_cold to 5.0 us; a longer or narrower pair left
+0.18-0.23 %/V; 24 units under each source gave 0.46 %/V. The kept fix makes
+XSK two instances of the tail's 4/4 (XSK1, XSK2), so that XLC carries exactly
+twice the load current. ref_line is now 0.027 %/V at tt, 0.043 at ss_cold,
+0.034 at ss_hot and 0.018 at ff_hot. The match must be exact: two sinks of
+4.3/4 gave 0.19 %/V at ss_cold.
+
+The offset's drift over temperature changed with it, so the box at tt went
+from 17.1 and 20.6 ppm/C to 23.1 and 23.5 ppm/C, with R2 left at 139 units.
+The start at ss_hot became slower by about 0.15 us (2 of 30 samples at 3.01
+and 3.04 us).
+
+### Start-up time at ss_cold and ss_hot (not met)
+ref_start holds at tt (at most 2.14 us) and ff_hot (2.42 us) in 30 samples
+each, and every one of the 120 samples starts, but 18 of 30 samples at
+ss_cold take 3.0-4.22 us and 2 of 30 at ss_hot take 3.01-3.04 us. In a start
+at ss_cold VBG passes TS near 0.83 us, but the detector lets go only near
+1.33 us, by which time the injector and the second stage have pulled VP to
+0.03 V, below its 0.22 V rest. VBG then peaks at 0.81 V and the loop, whose
+gate line rises at the slew rate of the 0.35 uA tail into the Miller
+capacitor, needs 1.5-2 us to settle. The detector is slow at ss_cold for two
+reasons. Its mirror's gate node KD starts at VIN and is discharged by about
+10 nA, and the pair's tail is about 8.5 nA a unit, so the pair only
+conducts once VBG is near 0.45 V. Three changes were tried.
+
+### Smaller detector mirror
+XKC and XKE at 0.42/1 in place of 1/4 let KD settle ten times faster. In the
+nominal start at ss_cold the detector let go at 1.12 us with VP at 0.10 V and
+VBG peaked at 0.64 V, but 10 of 30 samples at ss_cold took 3.0-7.78 us and
+some had not settled at 8 us. The amplifier's bias NTD, charged by the
+quarter copy XMC through 80 um^2 of gates, was still near zero at the
+release, so the loop had no tail current when the detector let go.
+
+### Detector mirror with NTD lifted while injecting
+A 0.42/16 PMOS from VIN to NTD, on while SI is high, biased the amplifier
+before the release. 13 of 30 samples at ss_cold took 3.0-7.79 us. After the
+release VBG fell to 0.41 V, where the detector's pair at -40 C does not
+conduct, so the detector injected again and the start relaxed with a period
+near 1 us. A shorter 0.42/4 PMOS made the nominal start fail outright.
+
+### Injector strength and Miller capacitor
+The injector at 16, 20, 24, 48 and 64 detector units, and the Miller
+capacitor at 12, 15, 21 and 24 um square, were tried in the nominal start and
+two samples at ss_cold. A weaker injector lets VP fall further before the
+release, because the second stage's sink follows the branch current, and a
+stronger one deepens the overshoot. A smaller capacitor rang and a larger
+one did not shorten the recovery. None brought the three starts under 3 us.
+
+A detector whose pair conducts from VBG near TS at -40 C (a wider pair with a
+stronger tail, or a tap higher than 0.42 of VBE) together with a bias for
+NTD that is up before the release is the next step. A faster slew of the gate
+line after the release needs a stronger tail, which iq can afford (3.69 uA of
+5 uA at tt).
