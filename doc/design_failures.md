@@ -631,3 +631,18 @@ stronger tail, or a tap higher than 0.42 of VBE) together with a bias for
 NTD that is up before the release is the next step. A faster slew of the gate
 line after the release needs a stronger tail, which iq can afford (3.69 uA of
 5 uA at tt).
+
+### Detector released with the core off at -40 C (open)
+After the sink was split, the trim bench's operating point for sample 7 at
+tt, code 30 and -40 C settled with VBG at 0.073 V, TS at 0.075 V, A at
+0.18 V and the detector's output S at 1.35 V, so nothing injected. It is a
+true operating point of that sample: the PNPs are off and the amplifier holds
+the core on its own offset. With VBG and TS that low the detector's pair is
+off, and S is decided by XKE's copy of the single XKQ unit against the two
+XKP units, all near 8 nA at -40 C, where this sample's mismatch lets XKE win.
+The split does not touch the detector, but the instance it adds ahead of
+the detector most likely shifts the later mismatch draws, so this sample is
+new to the bench. A wider margin between
+XKQ and the XKP units, or larger detector devices, is needed, and the
+operating point checked at -40 C in every sample.
+
