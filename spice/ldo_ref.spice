@@ -229,8 +229,10 @@ XKT3 KS KN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 
 * against 0.46 V at -40 C and the lowest code), above it while the PNPs are off.
 * The pair is off until VBG and TS pass a threshold, and XKP then holds S low, so
 * the detector asks for current from zero without relying on its offset.
-XKA KD VBG KS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XKB S TS KS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L 8/1: at -40 C a 2/2 pair starved its tail with VBG at 0.5 V and
+* injected part of its current in the started state
+XKA KD VBG KS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XKB S TS KS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XKC KD KD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKE S KD VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * one unit keeps the mirror biased, two pull S low against it

@@ -632,17 +632,38 @@ NTD that is up before the release is the next step. A faster slew of the gate
 line after the release needs a stronger tail, which iq can afford (3.69 uA of
 5 uA at tt).
 
-### Detector released with the core off at -40 C (open)
+### Detector released with the core off at -40 C
 After the sink was split, the trim bench's operating point for sample 7 at
 tt, code 30 and -40 C settled with VBG at 0.073 V, TS at 0.075 V, A at
-0.18 V and the detector's output S at 1.35 V, so nothing injected. It is a
-true operating point of that sample: the PNPs are off and the amplifier holds
-the core on its own offset. With VBG and TS that low the detector's pair is
-off, and S is decided by XKE's copy of the single XKQ unit against the two
-XKP units, all near 8 nA at -40 C, where this sample's mismatch lets XKE win.
-The split does not touch the detector, but the instance it adds ahead of
-the detector most likely shifts the later mismatch draws, so this sample is
-new to the bench. A wider margin between
-XKQ and the XKP units, or larger detector devices, is needed, and the
-operating point checked at -40 C in every sample.
+0.18 V and the detector's output S at 1.35 V, so nothing injected. Before
+the split, another sample at tt settled at -40 C with VBG at 0.506 V and the
+detector half on (S at 0.81 V, SI at 0.85 V), and a start from zero at tt
+and -40 C took 7.5 us in one of 30 samples. In the macro at ss_cold and
+1.95 V (wake bench, internal mode) the reference did not settle at all: the
+core's enables kicked VBG, the detector fired again, and VBG relaxed between
+0.1 and 1.1 V with a period near 0.5 us, so the core's VREF averaged 0.579 V.
 
+The detector's 2/2 pair is the cause. At -40 C, with VBG at 0.5 V, its tail
+node sat at 0.04 V and the tail starved, so the pair could not steer its
+current to XKA and the detector kept injecting or lost its decision to the
+mismatch of its 8 nA units. Three changes were tried:
+
+- A keeper that latches S high once released (0.42/2 PMOS on SI): the macro
+  settled, but a latched detector makes the core's zero state a true
+  operating point, and 13 of 60 trim-bench runs at tt and ff_hot found the
+  reference off. Dropped.
+- Detector bias units of 1.68/4 in place of 0.42/1, for four times less
+  mismatch: the larger diode raised KN, the starved PMOS stack then carried
+  less, and every start at ss_cold failed; at ss_hot starts took 6.5 us.
+  Dropped.
+- Four XKP units against one XKQ, and six tail units: the detector then held
+  S low in the started state at -40 C (VBG 0.61-0.66 V in 3 of 30 samples at
+  tt and ff_hot, 24 of 30 over 3 us at ss_cold). Dropped.
+
+The pair at W/L 8/1 (lvt, 8 um^2) was kept. It conducts with its tail in
+saturation at -40 C, the macro settles at every corner and both supply ends
+(VREF 0.4973-0.4999 V), the trim bench finds the started state in all 120
+sample-corners, every start at tt and ff_hot from -40 C is under 2.81 us,
+and ss_hot is met (at most 2.79 us). At ss_cold 21 of 30 starts still take
+3.0-4.54 us: the release comes after VBG's overshoot as before, and the
+last 0.5 % is a slow ring of the gate line near 1 MHz.
