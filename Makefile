@@ -114,9 +114,9 @@ SHEET_RUNS := build/sheet
 SHEET_PLOTS := doc/plots
 SHEET_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 NEED_GNUPLOT = @command -v gnuplot >/dev/null || { echo "$@: gnuplot is missing (apt-get install gnuplot-nox)"; exit 1; }
-.PHONY: datasheet-plots sheet-step sheet-loop sheet-wake sheet-iq sheet-layout sheet-psr sheet-line
+.PHONY: datasheet-plots sheet-step sheet-loop sheet-wake sheet-iq sheet-layout sheet-psr sheet-line sheet-ref
 
-datasheet-plots: sheet-step sheet-loop sheet-wake sheet-iq sheet-layout sheet-psr sheet-line
+datasheet-plots: sheet-step sheet-loop sheet-wake sheet-iq sheet-layout sheet-psr sheet-line sheet-ref
 
 # load step at the undershoot's worst corner, ss_hot and 1.65 V
 sheet-step: build
@@ -175,6 +175,23 @@ sheet-line: build
 	signoff sim signoff/ldo.toml model --corner $(subst $(space),$(comma),$(SHEET_LINE_CORNERS)) -j 2 \
 		--out $(SHEET_RUNS)/line-model
 	tclsh benches/model_records.tcl sheet-line $(SHEET_RUNS)/line $(SHEET_RUNS)/line-model $(SHEET_LINE_CORNERS)
+
+# VBG against temperature at the nominal code and both ends of the trim, typical, 1.8 V
+SHEET_REF_RUNS := $(SHEET_RUNS)/ref/spec/ref_tempco
+sheet-ref:
+	$(NEED_GNUPLOT)
+	signoff sim signoff/ldo.toml ref_tempco --corner tt --at vdd=1.8 --at code=0,32,63 --at plot=1 -j 3 \
+		--out $(SHEET_RUNS)/ref
+	@mkdir -p $(SHEET_PLOTS)
+	for code in 0 32 63; do \
+		test -s $(SHEET_REF_RUNS)/tt_code_$$code.0_plot_1.0_vdd_1.8/vbg_temp.data || { echo "$@: no curve at code $$code"; exit 1; }; \
+	done
+	printf '%s\n' "set terminal pngcairo size 640,400 font 'sans,9'" "set output '$(SHEET_PLOTS)/ref_vbg_temp.png'" \
+		"set title 'ldo_ref: VBG against temperature, tt, 1.8 V' noenhanced" "set grid" \
+		"set xlabel 'temperature (C)'" "set ylabel 'VBG (V)'" "set key outside right" \
+		"plot for [code in '63 32 0'] '$(SHEET_REF_RUNS)/tt_code_'.code.'.0_plot_1.0_vdd_1.8/vbg_temp.data' using 1:2 with lines linewidth 1.5 title 'code '.code" \
+		| gnuplot
+	@test -s $(SHEET_PLOTS)/ref_vbg_temp.png && echo "sheet-ref: $(SHEET_PLOTS)/ref_vbg_temp.png"
 
 # the drawn core cells
 sheet-layout: layout

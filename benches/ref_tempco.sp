@@ -2,8 +2,20 @@ ldo_ref temperature coefficient
 
 VDD VIN 0 {vdd}
 VEN EN 0 PULSE(0 {vdd} 0.2u 10n 10n 20u 40u)
-XREF VIN 0 EN VIN 0 0 0 0 0 VBG ldo_ref
+XREF VIN 0 EN T5 T4 T3 T2 T1 T0 VBG ldo_ref
 CLOAD VBG 0 237f
+
+* trim code at VIN logic
+.param code=32
+VT5 T5 0 {vdd*floor(code/32)}
+VT4 T4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+VT3 T3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+VT2 T2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+VT1 T1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VT0 T0 0 {vdd*(code - 2*floor(code/2))}
+
+.param plot=0
+.csparam plots={plot}
 
 .control
 save v(vbg)
@@ -41,5 +53,14 @@ echo "tempco_ppm_per_c = $&tempco_ppm_per_c"
 echo "vbg_mean_v = $&vmean"
 echo "vbg_cold_v = $&vbg_cold_v"
 echo "vbg_hot_v = $&vbg_hot_v"
+
+* write the curve for the datasheet
+if plots gt 0
+  setplot new
+  let temperature = const.temps
+  let vbg = const.vals
+  setscale temperature
+  wrdata vbg_temp.data vbg
+end
 .endc
 .end
