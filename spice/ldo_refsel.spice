@@ -15,4 +15,8 @@ XMB VBG SEL VREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * open at ff_hot, with VREF fed through 0.5 MOhm, the cell pulls VREF 31 uV low (0.006 %)
 * with the open side at 0 V and 8 uV low with it at 1.95 V, either side
 XMP VREF_PIN SELB VREF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* filter the core's kicks on VREF
+* 1.2 pF: VBG comes from 0.57 MOhm, and the error amplifier's inputs kick it by up
+* to 90 mV when VOUT rises on a wake
+XCF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 .ends ldo_refsel

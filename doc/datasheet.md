@@ -13,6 +13,10 @@ steps. The on-chip compensation totals 1.97 pF (Cm 0.11 pF, the Miller
 capacitor beside Mp's gate-drain 1.31 pF, the slew path's Ca 0.35 pF and the
 divider's MIM 0.2 pF).
 
+The reference comes either from the VREF pin or from the on-chip bandgap
+ldo_ref, selected by REF_SEL. The on-chip reference is trimmed by a six-bit
+code on TRIM5..TRIM0, which you choose once per part on VOUT.
+
 In sleep the macro draws under 1 uA and holds VOUT at 0 V. When you raise EN,
 a clocked sequencer enables the bias, the amplifiers and the pass device in
 order, and asserts PGOOD once VOUT has settled.
@@ -29,7 +33,10 @@ order, and asserts PGOOD once VOUT has settled.
                 gm4 (gate N1) -> VOUT ------+--------------------------|
       ldo_sre:  M14 pulls VG <- CS <- Ca <- VOUT ----------------------+
       ldo_bias: beta multiplier, start-up, power-down -> 1 uA sinks
-      ldo_seq:  EN, CLK -> bias_en, amp_en, pass_en, PGOOD
+      ldo_seq:  EN, CLK -> bias_en, amp_en, pass_en, PGOOD; REF_SEL, TRIM -> ref_en, code
+      ldo_ref:  bandgap (ref_en, code) -> VBG --+
+                                                 ldo_refsel (ref_en) -> core's VREF
+      VREF pin ----------------------------------+
 ```
 
 | block | function |
@@ -39,7 +46,9 @@ order, and asserts PGOOD once VOUT has settled.
 | ldo_sre | slew-rate enhancement: Ca from VOUT into a common-source stage that pulls VG down through M14 |
 | ldo_pass | PMOS pass device Mp, the 1.4 V divider to FB, the VG clamp and VOUT pull-down used in sleep, the soft start |
 | ldo_bias | beta-multiplier bias with start-up and power-down switches |
-| ldo_seq | wake-up sequencer, synthesised from SystemVerilog into the kit's standard cells |
+| ldo_seq | wake-up sequencer, synthesised from SystemVerilog into the kit's standard cells, with the register of REF_SEL and TRIM |
+| ldo_ref | current-mode bandgap, 0.5 V at the nominal code, six-bit trim of R3, start-up and power-down |
+| ldo_refsel | two NMOS switches that pass VBG (REF_SEL high) or the VREF pin (low) to the core |
 
 ## Ports
 
@@ -48,10 +57,12 @@ order, and asserts PGOOD once VOUT has settled.
 | VIN | supply | 1.65-1.95 V | input supply, also of the sequencer |
 | VSS | supply | 0 V | ground |
 | VOUT | output | 1.4 V | regulated output, 0-10 mA into 10-100 pF, pulled to 0 V in sleep |
-| VREF | input | 0.5 V | reference, loaded by MOS gates only |
+| VREF | input | 0.5 V | reference in pin mode, loaded by MOS gates only; unused in internal mode |
 | CLK | input | VIN logic | sequencer clock, 1 MHz, may run in sleep |
 | EN | input | VIN logic | wake request, low for sleep, asynchronous |
 | PGOOD | output | VIN logic | asserted once the wake sequence is done, deasserted at once when EN falls |
+| REF_SEL | input | VIN logic | high: on-chip reference; low: the VREF pin |
+| TRIM5..TRIM0 | input | VIN logic | trim code of the on-chip reference, TRIM5 the MSB, 100000 nominal |
 
 ## Operating conditions
 
@@ -149,6 +160,11 @@ BIAS_EN rises at 3.5 us, AMP_EN at 6.5 us, PASS_EN at 8.5 us and PGOOD at
 PGOOD. At the same corner and 10 mA the clean-clone run's pgood_valid row
 gives 14.2 us between VOUT settling and PGOOD, so VOUT settles about 11.3 us
 after EN.
+
+REF_SEL and TRIM are sampled on the first gated CLK edge after BIAS_EN, one
+period after it, and held until EN falls. They must be steady from EN rising
+until then. In internal mode ldo_ref is enabled at that edge, which leaves it
+four periods before PASS_EN.
 
 When EN falls, at any point of the sequence, PGOOD and the three enables are
 cleared at once without waiting for CLK, VG is pulled to VIN and VOUT to 0 V.

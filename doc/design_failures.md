@@ -667,3 +667,14 @@ sample-corners, every start at tt and ff_hot from -40 C is under 2.81 us,
 and ss_hot is met (at most 2.79 us). At ss_cold 21 of 30 starts still take
 3.0-4.54 us: the release comes after VBG's overshoot as before, and the
 last 0.5 % is a slow ring of the gate line near 1 MHz.
+
+### The core's VREF kicked in internal mode
+With VBG on the core's VREF through the selector alone, a wake at ss_cold,
+1.95 V and no load peaked at 1.578 V (1.478 V at 1 mA), against 1.423 V in
+pin mode. VBG comes from R3's 0.57 MOhm, and the error amplifier's input pair
+kicked it when AMP_EN rose (+60 mV) and again when VOUT rose through the soft
+start (+90 mV, to 0.593 V), so the loop briefly regulated to 1.66 V. A 1.2 pF
+MIM capacitor on the selector's output (24 x 24 um, under the 1.5 pF that
+VBG's settling allows) holds the peak at 1.423 V or less at every corner, both
+supply ends, no load and 1 mA (wake bench, internal mode, schematic ldo_ref),
+with wake times of 8.0-11.8 us. The row wake_peak_int holds it.
