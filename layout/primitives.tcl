@@ -56,6 +56,14 @@ proc place {inst gencell x y {orientation ""}} {
     identify $inst
 }
 
+# Place a kit device of fixed layout with its lower left corner at the box
+# Such devices (the bipolars) come from the kit's own cells, which the
+# gencell wrapper leaves empty, so their draw procedure is called here.
+proc fixed {inst type params} {
+    sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
+    identify $inst
+}
+
 # Ring centre line of a generated cell, relative to its origin
 proc ring_box {gencell} {
     lmap value [cellname list property $gencell FIXED_BBOX] {magic::i2u $value}
