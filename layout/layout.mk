@@ -5,7 +5,7 @@ LAYOUT_BUILD := build/layout
 LAYOUT_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # One line a drawn cell
-LAYOUT_CELLS := ldo_sre ldo_erramp ldo_afb
+LAYOUT_CELLS := ldo_sre ldo_erramp ldo_afb ldo_ref
 
 .PHONY: layout $(LAYOUT_CELLS:%=layout-%)
 

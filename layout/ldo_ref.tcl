@@ -31,10 +31,10 @@ set array_rows {
     {R2A 35 R2B 35 R3 13 R1 3 RSC 22}
     {R2A 35 R2B 35 R3 13 R1 3 RSC 22}
     {R2A 34 R2B 34 R3 13 R1 4 RSC 22}
-    {RSA 18 RSB 18 RS3 18 RZ 60}
     {RLA 30 RLB 30 RLC 15 RT 21}
+    {RSA 18 RSB 18 RS3 18 RZ 60}
 }
-set run_length 2
+set run_length 4
 
 # MOS rows, bottom up
 # A row lists instance, generator, parameters and the nets of each finger as
@@ -47,8 +47,7 @@ set switch {w 0.42 l 0.15}
 
 set nmos_trim [list \
     XIN $nfet {w 0.5 l 0.15} {ENB VSS EN} \
-    XZN $nfet $switch {NTD VSS ENB} \
-    XZS $nfet $switch {S VSS ENB}]
+    XZN $nfet $switch {NTD VSS ENB}]
 set widths {5 0.75 4 1.5 3 3 2 6 1 12 0 24}
 foreach {bit width} $widths {
     set next [expr {$bit ? "T[expr {$bit - 1}]" : "VSS"}]
@@ -56,51 +55,65 @@ foreach {bit width} $widths {
         XSW$bit $nfet [list w $width l 0.15] [list T$bit $next TN$bit]
 }
 
-# XNA and XNB side by side between dummies; the tail and bias mirror beside
+# The amplifier's devices sit at the right ends of the rows, beside the
+# risers, because Y1 tolerates little wire: 160 fF on it makes the loop
+# ring and the start-up fire again, 60 fF does not.
+# The tail and bias mirror first, then XNA and XNB between dummies
 set nmos_core [list \
     XNTD $nfet {w 4 l 4} {NTD VSS NTD} \
     XNT  $nfet {w 4 l 4 nf 2 doverlap 0} {CSN VSS NTD  CSN VSS NTD} \
-    XSK  $nfet {w 8 l 4} {VP VSS NTD} \
-    XNP  $nlvt {w 16 l 4 nf 4 doverlap 0} {VSS VSS VSS  Y0 CSN A  Y1 CSN B  VSS VSS VSS} \
     XINL $nfet {w 13.44 l 1} {INJ VSS KN} \
     XINJ $nfet {w 0.42 l 0.5} {VP INJ SI} \
     XKN  $nfet {w 0.42 l 1} {KN VSS KN} \
-    XKT  $nfet {w 0.42 l 1 nf 4 doverlap 0} {KS VSS KN  KS VSS KN  KS VSS KN  KS VSS KN} \
     XKQ  $nfet {w 0.42 l 1} {KD VSS KN} \
+    XKT  $nfet {w 0.42 l 1 nf 4 doverlap 0} {KS VSS KN  KS VSS KN  KS VSS KN  KS VSS KN} \
     XKP  $nfet {w 0.42 l 1 nf 2 doverlap 0} {S VSS KN  S VSS KN} \
     XKAB $nlvt {w 2 l 2 nf 2 doverlap 0} {KD KS VBG  S KS TS} \
+    XZS  $nfet $switch {S VSS ENB} \
     XSIN $nfet $switch {SI VSS S} \
     XSNN $nfet $switch {SN VSS SI} \
+    XSK  $nfet {w 8 l 4} {VP VSS NTD} \
+    XNP  $nlvt {w 16 l 4 nf 4 doverlap 0} {VSS VSS VSS  Y0 CSN A  Y1 CSN B  VSS VSS VSS} \
     XYN  $nfet $switch {Y1 Y0 SI}]
 
 set pmos_trim [list \
     XIP $pfet {w 1 l 0.15} {ENB VIN EN} \
-    XZP $pfet $switch {VP VIN EN} \
-    XZ0 $pfet $switch {Y0 VIN EN} \
-    XZ1 $pfet $switch {Y1 VIN EN} \
-    XZD $pfet $switch {KD VIN EN}]
+    XK1  $pfet $switch {K1 VIN ENB} \
+    XK2  $pfet {w 0.42 l 16} {K2 K1 KN} \
+    XK3  $pfet {w 0.42 l 16} {K3 K2 KN} \
+    XK4  $pfet {w 0.42 l 16} {KN K3 KN} \
+    XZD $pfet $switch {KD VIN EN} \
+    XKC  $pfet {w 1 l 4} {KD VIN KD} \
+    XKE  $pfet {w 1 l 4} {S VIN KD} \
+    XSIP $pfet $switch {SI VIN S} \
+    XSNP $pfet $switch {SN VIN SI}]
 foreach {bit width} $widths {
     lappend pmos_trim XIT${bit}P $pfet $switch [list TN$bit VIN TRIM$bit]
 }
 lappend pmos_trim \
-    XSIP $pfet $switch {SI VIN S} \
-    XSNP $pfet $switch {SN VIN SI} \
-    XYP  $pfet $switch {Y1 Y0 SN} \
-    XK1  $pfet $switch {K1 VIN ENB} \
-    XK2  $pfet {w 0.42 l 16} {K2 K1 KN} \
-    XK3  $pfet {w 0.42 l 16} {K3 K2 KN} \
-    XK4  $pfet {w 0.42 l 16} {KN K3 KN}
+    XZP $pfet $switch {VP VIN EN} \
+    XZ0 $pfet $switch {Y0 VIN EN} \
+    XZ1 $pfet $switch {Y1 VIN EN} \
+    XYP  $pfet $switch {Y1 Y0 SN}
 
 # The three branch sources side by side, then the load pair and XLC
 set pmos_core [list \
+    XMC  $pfet {w 1 l 4} {NTD SC VP} \
     XMIR $pfet {w 8 l 4 nf 5 doverlap 0} {
         VIN VIN VIN  A SA VP  B SB VP  VBG S3 VP  VIN VIN VIN
     } \
-    XMC  $pfet {w 1 l 4} {NTD SC VP} \
     XLD  $pfet {w 6 l 2 nf 4 doverlap 0} {VIN VIN VIN  Y0 SLA Y0  Y1 SLB Y0  VIN VIN VIN} \
-    XLC  $pfet {w 12 l 2} {VP SLC Y1} \
-    XKC  $pfet {w 1 l 4} {KD VIN KD} \
-    XKE  $pfet {w 1 l 4} {S VIN KD}]
+    XLC  $pfet {w 12 l 2} {VP SLC Y1}]
+
+# These take the gate from the lower contact and send the strips up, so that
+# the detector's output S lands in one channel only: it moves on tens of nA,
+# and 80 fF of wire on it held the injection on until VBG overshot to 1.3 V.
+set flipped {XKQ XKT XKP XKAB XZS XSIP}
+
+# These take the gate from the lower contact too, so that the detector's
+# mirror node KD stays in the same channel
+set lowered {XKC XKE}
+set critical {S KD KS Y1 Y0 VP}
 
 set mos_rows [list $nmos_trim VSS $nmos_core VSS $pmos_trim VIN $pmos_core VIN]
 set cm {w 18 l 18}
@@ -108,9 +121,11 @@ set ports {VIN VSS EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBG}
 
 # Pitches and clearances (um)
 set column_pitch 0.83
-set head 5.9975
-set track_pitch 0.8
-set riser_pitch 0.8
+# Contact heads of the resistor units, 2.5 nm under their centres so that
+# vias land on the 5 nm grid
+set head 5.995
+set track_pitch 1.0
+set riser_pitch 1.6
 set ring_gap 1.0
 set clearance 0.8
 set pnp_pitch 6.44
@@ -311,30 +326,60 @@ proc draw_row {index gencell runs columns cx cy direction} {
     return [list [expr {$first - 0.74}] [expr {$first + ($columns - 1) * $column_pitch + 0.74}]]
 }
 
-# Place a row of MOS devices from x with ring bottoms at bottom
+# Generate a device once for every row that uses it
+proc device {type params} {
+    global devices
+    set params [dict merge {viagb 100} $params]
+    if {![dict exists $devices [list $type $params]]} {
+        dict set devices [list $type $params] [generate $type $params]
+    }
+    return [dict get $devices [list $type $params]]
+}
+
+# Width of a row of MOS devices placed gap apart
+proc row_width {row gap} {
+    set width [expr {-$gap}]
+    foreach {inst type params nets} $row {
+        lassign [ring_box [device $type $params]] rx1 ry1 rx2 ry2
+        set width [expr {$width + $rx2 - $rx1 + $gap}]
+    }
+    return $width
+}
+
+# Place a row of MOS devices ending at right with ring bottoms at bottom
 # Strips and rings go to the channel below, gates to the one above.
-proc mos_row {row below bottom x gap ring_net} {
-    global ring_gap
+proc mos_row {row below bottom right gap ring_net} {
+    global flipped lowered
     set half 0
     foreach {inst type params nets} $row {
-        set params [dict merge {viagb 100} $params]
-        dict set cells $inst [generate $type $params]
-        set half [expr {max($half, [lindex [ring_box [dict get $cells $inst]] 3])}]
+        set half [expr {max($half, [lindex [ring_box [device $type $params]] 3])}]
     }
     set y [expr {$bottom + $half}]
+    set x [expr {$right - [row_width $row $gap]}]
     set x1 $x
     foreach {inst type params nets} $row {
-        set params [dict merge {viagb 100} $params]
-        set gencell [dict get $cells $inst]
+        set gencell [device $type $params]
         lassign [ring_box $gencell] rx1 ry1 rx2 ry2
         set cx [expr {$x - $rx1}]
         place $inst $gencell $cx $y
         set x [expr {$cx + $rx2 + $gap}]
-        foreach finger [mos_fingers $type $params $cx $y $nets] {
+        foreach finger [mos_fingers $type [dict merge {viagb 100} $params] $cx $y $nets] {
             lassign $finger fx left_x right_x upper lower finger_nets
             lassign $finger_nets left right gate
+            if {$inst in $flipped} {
+                pin [expr {$below + 1}] b $left $left $left_x [expr {$y + 0.025}] sd
+                pin [expr {$below + 1}] b $right $right $right_x [expr {$y + 0.025}] sd
+                pin $below a $gate $gate $fx $lower via
+                pad $fx $upper
+                continue
+            }
             pin $below a $left $left $left_x [expr {$y - 0.025}] sd
             pin $below a $right $right $right_x [expr {$y - 0.025}] sd
+            if {$inst in $lowered} {
+                pin $below a $gate $gate $fx $lower via
+                pad $fx $upper
+                continue
+            }
             pin [expr {$below + 1}] b $gate $gate $fx $upper via
             pad $fx $lower
         }
@@ -344,14 +389,32 @@ proc mos_row {row below bottom x gap ring_net} {
         rect nwell [expr {$x1 - 0.3}] [expr {$y - $half - 0.3}] \
             [expr {$x - $gap + 0.3}] [expr {$y + $half + 0.3}]
     }
-    return [list [expr {$x - $gap}] [expr {$y + $half}]]
+    return [expr {$y + $half}]
 }
 
-# Lay out the tracks of a channel from y: stubs from below first
+# Lay out the tracks of a channel from y: stubs from below first, the
+# resistor chains' own tracks last, and the critical nodes' tracks next to
+# their rows
+# Each node inside a chain is a tap on a distributed RC line, so its stubs are
+# kept short: with long ones the core's delay made the start-up ring.
 proc channel {index y} {
-    global keys track track_pitch
+    global keys track track_pitch chains critical
     set names [dict get $keys $index]
-    set ordered [concat [lsearch -all -inline $names *.b] [lsearch -all -inline $names *.a]]
+    set own [lmap name [dict keys $chains] {expr {"$name.a" in $names ? "$name.a" : [continue]}}]
+    set near [lmap net $critical {expr {"$net.b" in $names ? "$net.b" : [continue]}}]
+    set ordered $near
+    foreach name [lsearch -all -inline $names *.b] {
+        if {$name ni $near} {
+            lappend ordered $name
+        }
+    }
+    set near [lmap net $critical {expr {"$net.a" in $names ? "$net.a" : [continue]}}]
+    foreach name [lsearch -all -inline $names *.a] {
+        if {$name ni $own && $name ni $near} {
+            lappend ordered $name
+        }
+    }
+    lappend ordered {*}$own {*}$near
     foreach key $ordered {
         dict set track $index $key $y
         set y [expr {$y + $track_pitch}]
@@ -411,9 +474,19 @@ foreach {row ring_net} $mos_rows {
     register $index a $ring_net
     foreach {inst type params nets} $row {
         foreach {left right gate} $nets {
-            register $index a $left
-            register $index a $right
-            register [expr {$index + 1}] b $gate
+            if {$inst in $lowered} {
+                register $index a $left
+                register $index a $right
+                register $index a $gate
+            } elseif {$inst in $flipped} {
+                register [expr {$index + 1}] b $left
+                register [expr {$index + 1}] b $right
+                register $index a $gate
+            } else {
+                register $index a $left
+                register $index a $right
+                register [expr {$index + 1}] b $gate
+            }
         }
     }
     incr index
@@ -440,18 +513,22 @@ foreach runs $plans {
 }
 set array_right [expr {$ring_right + 0.21}]
 
-# Place the MOS rows over their channels
+# Place the MOS rows over their channels, flush right
 # Strip vias sit 25 nm under the centre, clear of both gate contacts of a 0.42 um
 # NMOS.
 puts "ldo_ref: transistors"
-set rights [list $array_right]
+set devices {}
+set block_right $array_right
+foreach {row ring_net} $mos_rows {
+    set block_right [expr {max($block_right, $x_left + [row_width $row $ring_gap])}]
+}
 foreach {row ring_net} $mos_rows {
     set y [channel $index $y]
-    lassign [mos_row $row $index [expr {$y + 1.2}] $x_left $ring_gap $ring_net] right top
-    lappend rights $right
+    set top [mos_row $row $index [expr {$y + 1.2}] $block_right $ring_gap $ring_net]
     set y [expr {$top + $clearance}]
     incr index
 }
+set rights [list $block_right]
 set y [channel $index $y]
 
 # Place the PNPs: Q1 in the centre of Q2's eight, dummies around them
@@ -482,12 +559,12 @@ for {set j 0} {$j < 5} {incr j} {
 rect m1 [expr {$px + 0.2}] [expr {$py + 0.2}] [expr {$px + 0.6}] [expr {$py + 4 * $pnp_pitch + 1.25}]
 pin $index a VSS VSS [expr {$px + 0.4}] [expr {$py + 0.5}] via
 
-# Place Cc right of the PNPs
+# Place Cc at the right end of the row
 # ZC is taken from the bottom plate's contact strip and Y1 from the top plate
 # on metal4, each far enough from the MIM cap's metal3.
 set gencell [generate sky130_fd_pr__cap_mim_m3_1 $cm]
 lassign [ring_box $gencell] fx1 fy1 fx2 fy2
-set cc_x [expr {$pnp_right + 2.0}]
+set cc_x [expr {$block_right - ($fx2 - $fx1) - 1.46}]
 place XCC $gencell [expr {$cc_x - $fx1}] [expr {$py - $fy1}]
 pin $index a ZC ZC [expr {$cc_x + $fx2 - $fx1 + 0.8}] [expr {$py + 0.6}] m3
 rect m4 [expr {$cc_x + 2.0}] [expr {$py - 2.1}] [expr {$cc_x + 2.8}] [expr {$py + 1.2}]
@@ -546,26 +623,80 @@ dict for {node channels} $spans {
     set right_edge [expr {max($right_edge, $array_right + $offset + 0.5)}]
 }
 
-# Rise each net that has several tracks, right of everything
+# Rise each net that has several tracks: within its channel where it has one,
+# else at the nearer side, the amplifier's nodes nearest the rows
 set riser_x [expr {$right_edge + 1.0}]
+set left_x [expr {$x_left - 1.0 - [dict size $chain_index] * $riser_pitch}]
+set middle [expr {($x_left + $block_right) / 2.0}]
 set net_tracks {}
+set net_xs {}
 dict for {item xs} $landing {
     lassign $item channel key node
     if {![string match *.* $node]} {
         dict lappend net_tracks $node [list $channel $key]
+        dict lappend net_xs $node {*}$xs
     }
 }
-dict for {net items} $net_tracks {
+# Find a place for a riser within one channel, clear of its stubs
+proc free_x {channel x} {
+    global landing taken x_left block_right
+    set used [dict get $taken $channel]
+    dict for {item xs} $landing {
+        if {[lindex $item 0] == $channel} {
+            lappend used {*}$xs
+        }
+    }
+    for {set step 0} {$step < 400} {incr step} {
+        set try [expr {$x + ($step % 2 ? 1 : -1) * ($step / 2) * 0.1}]
+        if {$try < $x_left || $try > $block_right} {
+            continue
+        }
+        set clear 1
+        foreach other $used {
+            if {abs($other - $try) < 0.7} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return $try
+        }
+    }
+    error "no room for a riser in channel $channel"
+}
+
+set taken [dict create]
+dict for {channel names} $keys {
+    dict set taken $channel {}
+}
+set first {Y1 Y0 VP ZC}
+set order [concat $first [lmap net [dict keys $net_tracks] {
+    expr {$net in $first ? [continue] : $net}
+}]]
+foreach net $order {
+    set items [dict get $net_tracks $net]
     if {[llength $items] == 1} {
         continue
     }
-    set ys [lmap item $items {dict get $track {*}$item}]
-    vwire m2 $riser_x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
-    foreach item $items y $ys {
-        via 2 $riser_x $y
-        dict lappend landing [list {*}$item $net] $riser_x
+    set xs [dict get $net_xs $net]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    set channels [lsort -unique [lmap item $items {lindex $item 0}]]
+    if {[llength $channels] == 1} {
+        set x [free_x $channels $mean]
+    } elseif {$mean < $middle} {
+        set x $left_x
+        set left_x [expr {$left_x - $riser_pitch}]
+    } else {
+        set x $riser_x
+        set riser_x [expr {$riser_x + $riser_pitch}]
     }
-    set riser_x [expr {$riser_x + $riser_pitch}]
+    dict lappend taken [lindex $channels 0] $x
+    set ys [lmap item $items {dict get $track {*}$item}]
+    vwire m2 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+    foreach item $items y $ys {
+        via 2 $x $y
+        dict lappend landing [list {*}$item $net] $x
+    }
 }
 set edge [expr {$riser_x + 1.0}]
 
