@@ -72,7 +72,7 @@ set nmos_core [list \
     XZS  $nfet $switch {S VSS ENB} \
     XSIN $nfet $switch {SI VSS S} \
     XSNN $nfet $switch {SN VSS SI} \
-    XSK  $nfet {w 8 l 4} {VP VSS NTD} \
+    XSK  $nfet {w 4 l 4 nf 2 doverlap 0} {VP VSS NTD  VP VSS NTD} \
     XNP  $nlvt {w 16 l 4 nf 4 doverlap 0} {VSS VSS VSS  Y0 CSN A  Y1 CSN B  VSS VSS VSS} \
     XYN  $nfet $switch {Y1 Y0 SI}]
 

@@ -259,9 +259,4 @@ XZ0 Y0 EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 XZ1 Y1 EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XZD KD EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XZS S ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* estimate the wires until drawn
-* VP: 120 um of met1 across the sources; VBG: 60 um to the port
-Cw_vp VP VSS 12f
-Cw_vbg VBG VSS 8f
 .ends ldo_ref
