@@ -24,7 +24,7 @@ set chains {
 
 # Columns of each chain in each row of the array, bottom up
 # R1, R2 and R3 share the four lower rows in equal parts, so that their
-# ratios see the same gradients; the branch sources and the load
+# ratios see the same gradients. The branch sources and the load
 # degeneration are interleaved in rows of their own.
 set array_rows {
     {R2A 35 R2B 35 R3 13 R1 3 RSC 22}
@@ -107,7 +107,8 @@ set pmos_core [list \
 
 # These take the gate from the lower contact and send the strips up, so that
 # the detector's output S lands in one channel only: it moves on tens of nA,
-# and 80 fF of wire on it held the injection on until VBG overshot to 1.3 V.
+# and with about 90 fF of wire on S and on KD VBG overshot to 1.3 V and the
+# injection started again.
 set flipped {XKQ XKT XKP XKAB XZS XSIP}
 
 # These take the gate from the lower contact too, so that the detector's
@@ -252,7 +253,7 @@ proc node_key {node} {
 }
 
 # Draw a row of the array centred at cx cy, traversed in direction
-# Returns the row's crossing nodes as node, side, x.
+# Returns the left and right edges of its ring.
 proc draw_row {index gencell runs columns cx cy direction} {
     global column_pitch head
     place XR$index $gencell $cx $cy
@@ -280,8 +281,9 @@ proc draw_row {index gencell runs columns cx cy direction} {
     }
     pin $index a VSS VSS [expr {$first - 0.3}] $ring_y via
 
-    # Join each run and pin its ends; odd and parallel runs end at the top,
-    # taken down between columns on metal2
+    # Join each run and pin its ends
+    # Odd and parallel runs end at the top, taken down between columns on
+    # metal2.
     set column [expr {$direction > 0 ? $left : $columns - 1 - $right}]
     set run_index 0
     foreach run $runs {
@@ -314,7 +316,7 @@ proc draw_row {index gencell runs columns cx cy direction} {
             hwire m2 $top $x $gap 0.26
             set next [lindex $runs [expr {$run_index + 1}]]
             if {[llength $next] && [lindex $next 1] eq $out_node} {
-                # the next run starts on the same node: bridge to its pin
+                # Bridge to the next run's pin where it starts on this node
                 vwire m2 $gap $bottom $top 0.2
                 hwire m2 $bottom $gap [expr {$gap + $direction * $column_pitch / 2.0}] 0.26
             } else {
@@ -347,7 +349,8 @@ proc row_width {row gap} {
 }
 
 # Place a row of MOS devices ending at right with ring bottoms at bottom
-# Strips and rings go to the channel below, gates to the one above.
+# Strips and rings go to the channel below and gates to the one above, except
+# for the flipped and lowered devices.
 proc mos_row {row below bottom right gap ring_net} {
     global flipped lowered
     set half 0
@@ -459,7 +462,6 @@ dict for {name spec} $chains {
     }
 }
 
-
 # Register every channel's tracks before any is laid out
 set index 0
 foreach runs $plans {
@@ -514,8 +516,8 @@ foreach runs $plans {
 set array_right [expr {$ring_right + 0.21}]
 
 # Place the MOS rows over their channels, flush right
-# Strip vias sit 25 nm under the centre, clear of both gate contacts of a 0.42 um
-# NMOS.
+# Strip vias sit 25 nm off the centre, away from the gate contact in use,
+# which a 0.42 um NMOS would otherwise crowd.
 puts "ldo_ref: transistors"
 set devices {}
 set block_right $array_right

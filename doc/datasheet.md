@@ -290,20 +290,41 @@ itself.
 
 ## Layout
 
-The error amplifier, the active-feedback stage and the slew path are drawn.
-The pass device, the divider and the bias stay schematics for now.
+The error amplifier, the active-feedback stage, the slew path and the on-chip
+reference are drawn. The pass device, the divider, the bias and the reference
+switch stay schematics for now.
 
 | cell | size |
 |---|---|
 | ldo_erramp | 152.14 x 66.58 um |
 | ldo_afb | 73.41 x 84.63 um |
 | ldo_sre | 69.50 x 49.70 um |
+| ldo_ref | 183.69 x 355.38 um |
+
+In ldo_ref the 641 poly units (res_high_po_0p35, l = 10 um) stand in one
+array of six rows of 116 columns, with shorted dummy units at both ends of
+every row. R1, both halves of R2 and R3 share the four lower rows in equal
+parts, cut into runs of about four units that alternate along each row, so
+that R2/R1 and R3/R1 see the same gradients. The branch sources' degeneration
+with the Miller zero's resistor, and the load degeneration with the trim
+steps, fill the two upper rows in the same way. The nine PNPs form a 5 x 5
+array with Q1 in the centre, Q2's eight units around it and a ring of sixteen
+dummies whose emitter, base and collector are all on VSS. The input pair, the
+three branch sources and the mirror load each sit side by side between
+dummies. The start-up detector's nodes S and KD are each kept within one
+wiring channel, because they move on tens of nA: with about 90 fF of wire on
+each, VBG overshot to 1.3 V during start-up and the injection started again.
+`signoff run signoff/ldo_ref.toml` judges the drawn cell on its own bench,
+VBG at the nominal code 6 us after EN (0.4977-0.4995 V over the four corners,
+against 0.5 V +- 3 %).
 
 ![ldo_erramp layout](plots/layout_ldo_erramp.png)
 
 ![ldo_afb layout](plots/layout_ldo_afb.png)
 
 ![ldo_sre layout](plots/layout_ldo_sre.png)
+
+![ldo_ref layout](plots/layout_ldo_ref.png)
 
 `make sheet-layout`: KLayout in batch (layout/picture.py) on
 build/layout/*.gds from `make layout`, with the kit's layer colours.
