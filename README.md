@@ -139,8 +139,8 @@ outside its specification.
 The records run from records/ldo_records.toml, a configuration of their own
 outside signoff/, so that CI never runs them. It repeats the four locked
 corners and adds the crossings. It lists the same layouts as signoff/ldo.toml,
-so ldo_erramp, ldo_afb, ldo_sre and ldo_ref are simulated from their extracted
-layouts and ldo_bias, ldo_pass and ldo_refsel from their schematics, and the targets build the
+so ldo_erramp, ldo_afb and ldo_sre are simulated from their extracted layouts
+and ldo_bias, ldo_pass, ldo_ref and ldo_refsel from their schematics, and the targets build the
 layouts first. Each target prints every figure of every run and fails when a
 run fails.
 
