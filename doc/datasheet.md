@@ -319,8 +319,8 @@ VBG at the nominal code 6 us after EN (0.4977-0.4995 V over the four corners,
 against 0.5 V +- 3 %).
 The regulator's benches still simulate ldo_ref's schematic. On the extracted
 cell the start-up from zero takes 4.1-7.4 us at tt (30 samples, ref_start
-allows 3 us) and VBG peaks at 0.94-1.17 V, because about 70 fF of wire on each
-of Y1, Y0, VP and ZC slows the amplifier's recovery once the detector lets go.
+allows 3 us) and VBG peaks at 0.94-1.17 V, because 35-75 fF of wire on each of
+Y1, Y0, VP and ZC slows the amplifier's recovery once the detector lets go.
 
 ![ldo_erramp layout](plots/layout_ldo_erramp.png)
 
