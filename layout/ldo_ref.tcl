@@ -68,7 +68,7 @@ set nmos_core [list \
     XKQ  $nfet {w 0.42 l 1} {KD VSS KN} \
     XKT  $nfet {w 0.42 l 1 nf 4 doverlap 0} {KS VSS KN  KS VSS KN  KS VSS KN  KS VSS KN} \
     XKP  $nfet {w 0.42 l 1 nf 2 doverlap 0} {S VSS KN  S VSS KN} \
-    XKAB $nlvt {w 2 l 2 nf 2 doverlap 0} {KD KS VBG  S KS TS} \
+    XKAB $nlvt {w 8 l 1 nf 2 doverlap 0} {KD KS VBG  S KS TS} \
     XZS  $nfet $switch {S VSS ENB} \
     XSIN $nfet $switch {SI VSS S} \
     XSNN $nfet $switch {SN VSS SI} \
