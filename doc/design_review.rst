@@ -194,28 +194,28 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
    * - T1
      - a PMOS input pair on the bandgap's emitters has no tail headroom at ss_cold, 1.65 V (VBE 0.76-0.85 V plus 0.78-1.02 V of Vsg)
      - high
-     - planned: an NMOS pair checked at ss_hot, or a PMOS pair on taps of a split R2 near 0.4 V, with its offset gain in the trim range
-     - headroom record with ldo_ref at ss_cold and ss_hot, ref rows at every corner. Open, the reference is not built yet
+     - a low-threshold NMOS pair (16/4) on the emitters, checked at ss_hot; the PMOS pair on taps of R2 was tried first and dropped (its tap poles left no phase margin and its output mirrors gave 7.8 % of spread, Design failures, Reference)
+     - ``make headroom`` at ss_cold and ss_hot: least Vds - Vdsat 0.12 V (input pair, ss_cold) and 0.093 V (tail, ss_hot); ref_line, ref_start and ref_trimmed rows at every corner. Done
    * - T2
      - a start-up that lets go once some current flows leaves about half of the mismatch samples at VBG near zero
      - high
-     - planned: inject until VBG is above about 0.4 V
-     - ref_start row, 30 mismatch samples at every corner. Open, the reference is not built yet
+     - a detector compares VBG with a tap of R2 at 0.42 of VBE and pulls the gate line down until VBG passes it; its pair was widened to W/L 8/1 after a 2/2 pair failed to decide at -40 C (half-on in the started state, and a relaxation in the macro at ss_cold, 1.95 V)
+     - ref_start row, 30 mismatch samples at every corner: every one of the 120 samples starts, met at tt, ss_hot and ff_hot, 21 of 30 over 3 us at ss_cold (pending); the trim bench finds the started state in all 120 sample-corners. Open at ss_cold
    * - T3
      - the small PNP's curvature alone gives about 33 ppm/C against the 30 ppm/C box
      - high
-     - planned: W3p40L3p40 units, 1 + 8 with dummies; R2/R1 from fine units
-     - ref_tempco row. Open, the reference is not built yet
+     - W3p40L3p40 units, 1 + 8, one instance a unit, drawn as a 5 x 5 array with sixteen dummies; R2/R1 = 139/13 units, within 0.36 % of the best ratio
+     - ref_tempco row (tt, both supply ends); the planted fault ref_pnp_one_short (one against seven) fails it. Done
    * - T4
      - 32 trim codes of 0.25 % reach +-3.9 %, short of the 5.8-7.2 % untrimmed spread
      - high
-     - planned: six trim bits of at most 0.25 %, sized from the root-sum-square of both spreads with a step to spare
-     - trim search prints each sample's untrimmed parts; ref_trimmed row. Open, the reference is not built yet
+     - six bits on R3 at its VSS end, nominal steps of 0.17-0.23 %, range -6.9 to +6.7 %: the untrimmed 3-sigma spread of VBG (5.3 %) in root-sum-square with the regulator's 1.65 %, plus a step, needs 5.8 %. With mismatch the step at the chosen code reaches 0.31 % in some samples (trim bench, step_pct)
+     - the trim search prints each sample's untrimmed parts (ref_err_pct, core_err_pct); ref_trimmed rows at every corner. Done
    * - T5
      - a code chosen on VBG leaves VOUT +1.65 % at ss_cold for a sample at the error amplifier's +3 sigma
      - high
-     - planned: the trim search closes ldo_core at 1 mA on ldo_ref and picks the code on VOUT by bisection
-     - ref_trimmed row; trim search bench. Open, the reference is not built yet
+     - the trim search (benches/trim.tcl) closes ldo_core at 1 mA on ldo_ref, picks the code on VOUT at 27 C by bisection with a check of the neighbouring codes, about 9 operating points a sample, and holds it at -40 and 105 C
+     - rows ref_trimmed, ref_trimmed_cold and ref_trimmed_hot (mean +- 3 sigma within +-1 % at 27, -40 and 105 C, 30 samples, every corner); tests/trim_test.tcl. Done
    * - T6
      - one fitted term cannot mend the model's supply path: its PSR reads 19 dB better at 100 kHz while its line step is twice worse
      - medium
@@ -224,8 +224,8 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
    * - T7
      - a plain PMOS mirror in the reference may miss ref_line (0.05-0.27 %/V against 0.1 %/V)
      - medium
-     - planned: cascoded mirrors or the reference paper's second amplifier
-     - ref_line row at every corner. Open, the reference is not built yet
+     - degenerated 8/4 sources of equal Vsd sensitivity; the miss at ss_cold (0.29 %/V) came from the second stage's sink, 14 % stronger than the tail, and was mended by splitting it into two units of the tail's 4/4
+     - ref_line row at every corner: at most 0.044 %/V (ss_cold). Done
    * - T8
      - the VG target of 0.15 V in 50 ns needs 7-12 uA of net pull-down
      - medium

@@ -10,7 +10,8 @@ pole (after "A Novel Frequency Compensation Scheme for On-Chip Low-Dropout
 Voltage Regulators", sections III-A and III-B). A capacitively coupled
 pull-down speeds the pass gate on load steps. It sleeps under 1 uA, and a
 clocked sequencer wakes it in order: bias, amplifiers, pass device, then
-power-good.
+power-good. Its 0.5 V reference comes from the VREF pin or, with REF_SEL
+high, from the on-chip bandgap ldo_ref, trimmed by a six-bit code.
 
 ```
                   ldo_erramp                         ldo_pass
@@ -22,26 +23,29 @@ power-good.
                 gm4 (gate N1) -> VOUT ------+--------------------------|
       ldo_sre:  M14 pulls VG <- CS <- Ca <- VOUT ----------------------+
       ldo_bias: beta multiplier, start-up, power-down -> 1 uA sinks
-      ldo_seq:  EN, CLK -> bias_en, amp_en, pass_en, PGOOD
+      ldo_seq:  EN, CLK -> bias_en, amp_en, pass_en, PGOOD; REF_SEL, TRIM -> ref_en, code
+      ldo_ref:  bandgap (ref_en, code) -> VBG --+
+                                                 ldo_refsel (ref_en) -> core's VREF
+      VREF pin ----------------------------------+
 ```
 
 ## Results
 
 The headline rows below come from the full `signoff run signoff/ldo.toml` in
-a clean clone of commit 69fb9be on 2026-12-23 (SIGNOFF OPEN: every row met
-but function_typ, which is listed in signoff/pending, and every planted fault caught), as the
+a clean clone of commit 9eb53ea on 2026-12-24 (SIGNOFF OPEN: every row met
+but function_typ and ref_start, which are listed in signoff/pending, and every planted fault caught), as the
 [datasheet](doc/datasheet.md) gives them under Electrical characteristics.
 Extracted means the extracted layouts of ldo_erramp, ldo_afb and ldo_sre with
-the schematics of ldo_bias and ldo_pass. The datasheet holds every row with its
+the schematics of ldo_bias, ldo_pass, ldo_ref and ldo_refsel. The datasheet holds every row with its
 run, and the ports, operating conditions, wake sequence, curves and application
 notes. `signoff run` leaves the full table in build/signoff/ldo/spec/table.md.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| function | -2.5 to 2.5 % | -2.32 % | ss_hot | extracted |
+| function | -2.5 to 2.5 % | -2.30 % | ss_hot | extracted |
 | function_typ | -1 to 1 % | -1.83 % (not met) | tt | extracted |
 | iq | <= 60 uA | 53.4 uA | tt | extracted, routed sequencer |
-| shutdown | <= 1 uA | 0.0020 uA | ff_hot | extracted, routed sequencer |
+| shutdown | <= 1 uA | 0.0045 uA | ff_hot | extracted, routed sequencer |
 | pm | >= 45 deg | 61.3 deg | ff_hot, 0 mA, 100 pF, 1.65 V | extracted |
 | pm_afb | >= 45 deg | 51.2 deg | ff_hot, 500 uA, 100 pF, 1.95 V | extracted |
 | gm | >= 10 dB | 14.0 dB | ff_hot, 50 uA, 100 pF, 1.65 V | extracted |
@@ -53,9 +57,14 @@ notes. `signoff run` leaves the full table in build/signoff/ldo/spec/table.md.
 | startup | <= 3 us | 1.18 us | ss_cold | schematic (ldo_bias) |
 | model | -20 to 20 % | -9.6 % | ss_cold | model against extracted core |
 | seq_setup | >= 0 ns | 996.4 ns | slow Liberty | routed, extracted |
-| seq_hold | >= 0 ns | 0.196 ns | fast Liberty | routed, extracted |
+| seq_hold | >= 0 ns | 0.194 ns | fast Liberty | routed, extracted |
 | pm_afb_margin (own) | >= 50 deg | 51.2 deg | ff_hot, 500 uA, 100 pF, 1.95 V | extracted |
 | rail_excursion (own) | <= 0.3 V | 0.044 V | ss_hot, no load, 1.65 V | extracted |
+| ref_trimmed_hot (own) | -1 to 1 %, mean +- 3 sigma | -0.94 % | ff_hot, 105 C | extracted core, schematic ldo_ref |
+| ref_start (own) | <= 3 us | 4.49 us (not met) | ss_cold, sample 20 | schematic ldo_ref |
+| ref_tempco (own) | <= 30 ppm/C | 23.5 ppm/C | tt, 1.95 V | schematic ldo_ref |
+| wake_int (own) | <= 20 us | 11.4 us | ss_hot, 1.65 V | extracted core, schematic ldo_ref |
+| iq_int (own) | <= 60 uA | 57.1 uA | tt | extracted core, schematic ldo_ref |
 
 The sequencer's slack is timed by `make seq-flow` (OpenROAD-flow-scripts,
 sky130hd, 2 cores, about 3 minutes) on the routed, extracted design at both
@@ -112,10 +121,12 @@ bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.
 | VIN | supply | 1.65-1.95 V | input supply, also of the sequencer |
 | VSS | supply | 0 V | ground |
 | VOUT | output | 1.4 V | 0-10 mA into 10-100 pF; pulled to 0 V in sleep |
-| VREF | input | 0.5 V | reference, MOS gates only |
+| VREF | input | 0.5 V | reference in pin mode, MOS gates only |
 | CLK | input | VIN logic | 1 MHz; may run in sleep |
 | EN | input | VIN logic | wake request, low = sleep; hold it low while VIN ramps |
 | PGOOD | output | VIN logic | high once the wake sequence is done, low at once when EN falls |
+| REF_SEL | input | VIN logic | high: on-chip reference ldo_ref; low: the VREF pin |
+| TRIM5..TRIM0 | input | VIN logic | ldo_ref's trim code, TRIM5 the MSB, 100000 nominal; sampled with REF_SEL one CLK period after BIAS_EN |
 
 The regulator has no current limit: a load above 10 mA or a short on VOUT is
 outside its specification.
@@ -124,12 +135,12 @@ outside its specification.
 
 | command | what it records |
 |---|---|
-| `make headroom` | Vds - Vdsat of every device that must stay saturated, ss_cold, 1.65 V, 10 mA (least: a unit of Av's tail, 35 mV, then the first stage's tail 57 mV and Mp 69 mV) |
+| `make headroom` | Vds - Vdsat of every device that must stay saturated, ss_cold, 1.65 V, 10 mA (least: a unit of Av's tail, 35 mV, then the first stage's tail 57 mV and Mp 69 mV), then ldo_ref at ss_cold and ss_hot (least: its input pair, 0.12 V at ss_cold, and its tail, 0.093 V at ss_hot) |
 | `make ringdown` | no-load ring-down after a 50 uA pulse at 10 and 100 pF, every corner and both supply ends |
 | `make wake-loaded` | wake into 10 mA at every corner and both supply ends (CI's pgood_valid row already covers 10 mA at every corner and both supply ends, and in the run above PGOOD came at least 14.1 us after VOUT had settled) |
 | `make crossings` | step, loop and shutdown at the crossings of the specification's ranges beyond the locked corners (about 13 minutes) |
 | `make iq-breakdown` | quiescent current of each block at tt, 1.8 V, 27 C, no load (a few seconds) |
-| `make datasheet-plots` | the datasheet's curves and layout pictures in doc/plots (`make sheet-step`, `sheet-loop`, `sheet-wake`, `sheet-iq`, `sheet-psr`, `sheet-line`, `sheet-layout` one at a time), needs gnuplot-nox and KLayout (about an hour, mostly sheet-iq) |
+| `make datasheet-plots` | the datasheet's curves and layout pictures in doc/plots (`make sheet-step`, `sheet-loop`, `sheet-wake`, `sheet-iq`, `sheet-psr`, `sheet-line`, `sheet-ref`, `sheet-layout` one at a time), needs gnuplot-nox and KLayout (about an hour, mostly sheet-iq) |
 | `make supply-records` | the extracted core's supply rejection (0.1 and 10 mA, 10 and 100 pF) and line step (1 and 10 mA, 100 pF) at every corner, the datasheet's two tables (under a minute) |
 | `make pz` | Av's pole against the inner loop's unity crossing, 10 mA, 10 pF, every corner and both supply ends (a few seconds) |
 | `make model-psr` | the model's supply rejection at 0.1 and 10 mA, 10 and 100 pF (doc/plots/model_psr.png) |

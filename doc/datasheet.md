@@ -83,7 +83,7 @@ with the clock.
 
 The limits are the specification's, and rows marked (own) are the project's
 additions. Every worst figure comes from one full `signoff run
-signoff/ldo.toml` in a clean clone of commit 69fb9be on 2026-12-23 (`.ci/run`,
+signoff/ldo.toml` in a clean clone of commit 9eb53ea on 2026-12-24 (`.ci/run`,
 which runs `make test`), at the four
 locked corners: tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V,
 105 C) and ff_hot (1.95 V, 105 C), at the supply and load points of each row.
@@ -100,10 +100,10 @@ OpenROAD flow.
 | row | quantity | limit | worst | where | run | source | state |
 |---|---|---|---|---|---|---|---|
 | function_typ | output error after PGOOD, 0 to 10 mA, typical | -1 to 1 % | -1.83 % | tt, start of the ramp from no load | function | extracted | not met |
-| function | output error after PGOOD, 0 to 10 mA | -2.5 to 2.5 % | -2.32 % | ss_hot | function | extracted | met |
+| function | output error after PGOOD, 0 to 10 mA | -2.5 to 2.5 % | -2.30 % | ss_hot | function | extracted | met |
 | iq | quiescent current, no load, 1.8 V, 27 C, typical | <= 60 uA | 53.4 uA | tt | iq | extracted, routed sequencer | met |
-| shutdown | sleep current, 1.95 V, 27 C | <= 1 uA | 0.0020 uA | ff_hot | shutdown | extracted, routed sequencer | met |
-| shutdown_hot | sleep current, 1.95 V, 105 C (stretch) | <= 5 uA | 0.055 uA | ff_hot | shutdown | extracted, routed sequencer | met |
+| shutdown | sleep current, 1.95 V, 27 C | <= 1 uA | 0.0045 uA | ff_hot | shutdown | extracted, routed sequencer | met |
+| shutdown_hot | sleep current, 1.95 V, 105 C (stretch) | <= 5 uA | 0.149 uA | ff_hot | shutdown | extracted, routed sequencer | met |
 | pm | main-loop phase margin, 0 to 10 mA, 10 to 100 pF | >= 45 deg | 61.3 deg | ff_hot, 0 mA, 100 pF, 1.65 V | loop | extracted | met |
 | pm_stretch | the same (stretch) | >= 60 deg | 61.3 deg | ff_hot, 0 mA, 100 pF, 1.65 V | loop | extracted | met |
 | pm_afb | active-feedback loop phase margin, same points | >= 45 deg | 51.2 deg | ff_hot, 500 uA, 100 pF, 1.95 V | loop | extracted | met |
@@ -118,10 +118,10 @@ OpenROAD flow.
 | model_psr (own) | model's VOUT/VIN at 100 kHz against the transistors', 0.1 and 10 mA, 100 pF | -3 to 3 dB | +0.62 dB | ss_cold | model | model against extracted core | met |
 | model_line (own) | model's line step against the transistors', both edges, 1 and 10 mA, 100 pF | -20 to 20 % | -13.2 % | ss_cold | model | model against extracted core | met |
 | seq_failures | sequencer bench, failed checks | 0 | 0 | tt | seq_bench | RTL in d_cosim around the model | met |
-| seq_checks | sequencer bench, checks made | >= 10 | 12 | tt | seq_bench | RTL in d_cosim around the model | met |
+| seq_checks | sequencer bench, checks made | >= 10 | 15 | tt | seq_bench | RTL in d_cosim around the model | met |
 | seq_reset | unknown outputs after reset in Icarus | 0 | 0 | tt | seq_reset | RTL and routed netlist | met |
 | seq_setup | worst setup slack, 5 % derate | >= 0 ns | 996.4 ns | slow Liberty (ss, 100 C, 1.60 V) | seq_flow | routed, extracted | met |
-| seq_hold | worst hold slack, 5 % derate | >= 0 ns | 0.196 ns | fast Liberty (ff, -40 C, 1.95 V) | seq_flow | routed, extracted | met |
+| seq_hold | worst hold slack, 5 % derate | >= 0 ns | 0.194 ns | fast Liberty (ff, -40 C, 1.95 V) | seq_flow | routed, extracted | met |
 | seq_route | violations after routing | 0 | 0 | detailed routing | seq_flow | routed | met |
 | pgood_valid (own) | PGOOD after VOUT is within 2 %, 1 and 10 mA | >= 0 us | 14.1 us | ss_hot, 1 mA, 1.65 V | wake | extracted | met |
 | wake_peak (own) | highest VOUT on a wake, no load and 1 mA | <= 1.47 V | 1.423 V | ff_hot, no load, 1.95 V | wake | extracted | met |
@@ -177,6 +177,73 @@ and an awake regulator stays awake.
 `make sheet-wake`, from `signoff sim signoff/ldo.toml wake --corner ss_hot
 --at vdd=1.65 --at rload=1.4k --at plot=1`: extracted core, sequencer in
 d_cosim, 100 pF and 1.4 kOhm on VOUT.
+
+## On-chip reference
+
+ldo_ref is a current-mode bandgap after "A Self-Adaptive DC/DC Buck Converter
+Control Modulation Design", section 4. An amplifier holds the emitters of one
+PNP and of eight in parallel at one voltage, so that Delta-VBE/R1 gives a PTAT
+current and VBE/R2 a CTAT one; their sum, copied into R3, gives VBG = 0.5 V at
+the nominal code. R1, R2 and R3 are built from one poly unit, so their
+temperature coefficient cancels in the ratios. A start-up detector pulls the
+amplifier's gate line down until VBG is above a tap of R2 at 0.42 of VBE, and
+EN low holds every gate line at its off rail. ldo_refsel passes VBG to the
+core when REF_SEL is high and the VREF pin when it is low, and a 1.2 pF
+capacitor on its output filters the error amplifier's kicks on a wake.
+
+| quantity | value | run |
+|---|---|---|
+| VBG at code 100000 | 0.4977-0.4995 V over the four corners | ref_cell (signoff/ldo_ref.toml, extracted cell) |
+| untrimmed spread of VBG | 1.71-1.78 % sigma, 30 samples a corner | ref_start |
+| trim step | 0.17-0.23 % of VBG at the nominal sample, monotone | operating points at all 64 codes (doc/reference.md) |
+| trim range | -6.9 % (000000) to +6.7 % (111111) | the same |
+| supply current | 3.70 uA at tt, 1.8 V, 27 C | ref_iq |
+
+### Choosing a code
+
+You choose the code once per part, with REF_SEL high, at 27 C and a load of
+about 1 mA. A higher code gives a higher VOUT, by about 0.2 % a step, so a
+bisection from 100000 on VOUT finds the code in six measurements; check the
+neighbouring codes as well, because a step at a major carry can be up to 0.3 %
+with mismatch. Then store the code and drive TRIM5..TRIM0 with it whenever EN
+rises. The trim search bench (benches/trim.tcl) does the same in simulation
+for every mismatch sample: it closes the core at 1 mA on ldo_ref, picks the
+code on VOUT at 27 C and holds it at -40 and 105 C. Choosing the code on VBG
+alone would leave the error amplifier's own offset, up to 1.65 %, in VOUT.
+
+![VBG against temperature](plots/ref_vbg_temp.png)
+
+`make sheet-ref`, from `signoff sim signoff/ldo.toml ref_tempco --corner tt
+--at vdd=1.8 --at code=0,32,63 --at plot=1`: ldo_ref's schematic alone, each
+point a start from zero at its temperature. The box over -40 to 105 C is
+23.7 ppm/C at code 100000, 26.7 ppm/C at 000000 and 21.4 ppm/C at 111111.
+
+### Internal mode
+
+The rows below are the project's own and come from the same clean-clone run
+as the table above. The regulator's benches simulate ldo_ref's schematic with
+the core's drawn cells extracted, because the extracted ldo_ref does not yet
+start within 3 us (Layout).
+
+| row | quantity | limit | worst | where | run | state |
+|---|---|---|---|---|---|---|
+| ref_trimmed | VOUT error at 27 C after trim, 1 mA, mean +- 3 sigma, 30 samples | -1 to 1 % | +0.21 % | ss_cold | trim | met |
+| ref_trimmed_cold | the same code held at -40 C | -1 to 1 % | -0.66 % | ss_cold | trim | met |
+| ref_trimmed_hot | the same code held at 105 C | -1 to 1 % | -0.94 % | ff_hot | trim | met |
+| ref_start | EN to VBG within 0.5 % of its final value, from zero, every one of 30 samples | <= 3 us | 4.49 us | ss_cold, sample 20 | ref_start | not met (21 of 30 samples at ss_cold) |
+| ref_tempco | box over -40 to 105 C, nominal code, both supply ends | <= 30 ppm/C | 23.5 ppm/C | tt, 1.95 V | ref_tempco | met |
+| ref_line | VBG from 1.65 to 1.95 V | <= 0.1 %/V | 0.043 %/V | ss_cold | ref_line | met |
+| ref_iq | ldo_ref's supply current | <= 5 uA | 3.70 uA | tt | ref_iq | met |
+| wake_int | EN to VOUT within 2 % at 1 mA, both supply ends | <= 20 us | 11.4 us | ss_hot, 1.65 V | wake | met |
+| wake_peak_int | highest VOUT on a wake, no load and 1 mA, both supply ends | <= 1.47 V | 1.423 V | tt, no load, 1.65 V | wake | met |
+| iq_int | the whole macro, no load, 1.8 V, 27 C | <= 60 uA | 57.1 uA | tt | iq | met |
+| shutdown_int | sleep current with REF_SEL high, 1.95 V, 27 C | <= 1 uA | 0.0045 uA | ff_hot | shutdown | met |
+
+In the internal mode the VREF pin was held at a wrong 0.3 V, and the core's
+VREF read 0.4977-0.4996 V, so the pin side of ldo_refsel stays open. At
+ss_cold 21 of 30 starts of the reference take 3.0-4.49 us: the detector lets
+go only after VBG has overshot to about 0.8 V. Because ldo_ref is enabled four
+CLK periods before PASS_EN, the wake still meets its 20 us (wake_int).
 
 ## Typical characteristics
 
@@ -334,9 +401,12 @@ each, VBG overshot to 1.3 V during start-up and the injection started again.
 VBG at the nominal code 6 us after EN (0.4977-0.4995 V over the four corners,
 against 0.5 V +- 3 %).
 The regulator's benches still simulate ldo_ref's schematic. On the extracted
-cell the start-up from zero takes 4.1-7.4 us at tt (30 samples, ref_start
-allows 3 us) and VBG peaks at 0.94-1.17 V, because 35-75 fF of wire on each of
-Y1, Y0, VP and ZC slows the amplifier's recovery once the detector lets go.
+cell the start-up from zero takes 3.7-7.0 us at the four corners (nominal
+samples, ref_start allows 3 us) and VBG peaks at 0.91-1.15 V, and at tt,
+-40 C and 1.95 V VBG has not settled 12 us after EN, because 35-75 fF of wire
+on each of Y1, Y0, VP and ZC slows the amplifier's recovery once the detector
+lets go. The layout must become more compact before the regulator is signed
+off on it (signoff/pending).
 
 ![ldo_erramp layout](plots/layout_ldo_erramp.png)
 
