@@ -44,7 +44,7 @@ Rload vout 0 {rload}
 Cpgood pgood 0 5f
 
 .control
-save v(vout) v(pgood) v(en) v(vin)
+save v(vout) v(pgood) v(en) v(vin) i(vin)
 save v(xdut.xcore.vg) v(xdut.xcore.n1) v(xdut.xcore.xafb.x) v(xdut.fb) v(xdut.vref_core)
 if plots gt 0
   save v(xdut.bias_en) v(xdut.amp_en) v(xdut.pass_en)
@@ -94,6 +94,16 @@ end
 * reference that the core takes while awake
 meas tran vref_core avg v(xdut.vref_core) from=30u to=40u
 echo "vref_core_v = $&vref_core"
+
+* supply current after PGOOD, settled; the quiescent current at no load
+meas tran supply avg i(vin) from=34u to=39u
+meas tran vout_idle avg v(vout) from=34u to=39u
+if (t_pgood ge 34u) | (abs(vout_idle - 1.4) gt 0.028)
+  echo "wake: VOUT is not regulated after PGOOD in the current's window; no figure"
+else
+  let supply_ua = -supply*1e6
+  echo "supply_ua = $&supply_ua"
+end
 
 * waveforms for plots, only when asked
 if plots gt 0
