@@ -200,7 +200,7 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - a start-up that lets go once some current flows leaves about half of the mismatch samples at VBG near zero
      - high
      - a detector compares VBG with a tap of R2 at 0.42 of VBE and pulls the gate line down until VBG passes it; its pair was widened to W/L 8/1 after a 2/2 pair failed to decide at -40 C (half-on in the started state, and a relaxation in the macro at ss_cold, 1.95 V)
-     - ref_start row, 30 mismatch samples at every corner: every one of the 120 samples starts, met at tt, ss_hot and ff_hot, 21 of 30 over 3 us at ss_cold (pending); the trim bench finds the started state in all 120 sample-corners. Open at ss_cold
+     - ref_start row, 30 mismatch samples at every corner: every one of the 120 samples starts, met at tt, ss_hot and ff_hot, 23 of 30 over 3 us at ss_cold in CI (pending); the trim bench finds the started state in all 120 sample-corners. Open at ss_cold
    * - T3
      - the small PNP's curvature alone gives about 33 ppm/C against the 30 ppm/C box
      - high

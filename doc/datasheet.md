@@ -230,7 +230,7 @@ start within 3 us (Layout).
 | ref_trimmed | VOUT error at 27 C after trim, 1 mA, mean +- 3 sigma, 30 samples | -1 to 1 % | +0.21 % | ss_cold | trim | met |
 | ref_trimmed_cold | the same code held at -40 C | -1 to 1 % | -0.66 % | ss_cold | trim | met |
 | ref_trimmed_hot | the same code held at 105 C | -1 to 1 % | -0.94 % | ff_hot | trim | met |
-| ref_start | EN to VBG within 0.5 % of its final value, from zero, every one of 30 samples | <= 3 us | 4.49 us | ss_cold, sample 20 | ref_start | not met (21 of 30 samples at ss_cold) |
+| ref_start | EN to VBG within 0.5 % of its final value, from zero, every one of 30 samples | <= 3 us | 4.49 us | ss_cold, sample 20 | ref_start | not met (23 of 30 samples at ss_cold) |
 | ref_tempco | box over -40 to 105 C, nominal code, both supply ends | <= 30 ppm/C | 23.5 ppm/C | tt, 1.95 V | ref_tempco | met |
 | ref_line | VBG from 1.65 to 1.95 V | <= 0.1 %/V | 0.043 %/V | ss_cold | ref_line | met |
 | ref_iq | ldo_ref's supply current | <= 5 uA | 3.70 uA | tt | ref_iq | met |
@@ -241,7 +241,7 @@ start within 3 us (Layout).
 
 In the internal mode the VREF pin was held at a wrong 0.3 V, and the core's
 VREF read 0.4977-0.4996 V, so the pin side of ldo_refsel stays open. At
-ss_cold 21 of 30 starts of the reference take 3.0-4.49 us: the detector lets
+ss_cold 23 of 30 starts of the reference take 3.0-4.49 us: the detector lets
 go only after VBG has overshot to about 0.8 V. Because ldo_ref is enabled four
 CLK periods before PASS_EN, the wake still meets its 20 us (wake_int).
 

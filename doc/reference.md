@@ -16,9 +16,11 @@ The amplifier has two stages. A low-threshold NMOS pair (16/4) sits on the
 emitters with a degenerated PMOS mirror load; a degenerated PMOS copy of the
 load drives VP against an NMOS sink of two units of the tail's 4/4 (XSK1,
 XSK2), so that Y1 rests at Y0. A 0.65 pF Miller capacitor with 0.66 MOhm
-in series compensates it. A start-up detector compares VBG with a tap of R2
-at 0.42 of VBE and pulls VP down until VBG is above it; while it pulls, the
-second stage's input is shorted to its mirror node. EN low holds every gate
+in series compensates it. A start-up detector, a low-threshold NMOS pair of
+W/L 8/1, compares VBG with a tap of R2 at 0.42 of VBE and pulls VP down until
+VBG is above it; while it pulls, the second stage's input is shorted to its
+mirror node. The pair's width lets it decide at -40 C with VBG at 0.5 V, where
+a 2/2 pair starved its tail and stayed half on. EN low holds every gate
 line at its off rail and draws leakage only.
 
 ## Ports
@@ -56,14 +58,15 @@ mismatch.
 
 ## Results
 
-`signoff sim signoff/ldo.toml BENCH` on the schematic:
+From the clean-clone run of 9eb53ea (`signoff run signoff/ldo.toml`), on the
+schematic:
 
 | row | limit | result | run |
 |---|---|---|---|
-| ref_start | <= 3 us | 1.88-2.14 us tt, 1.55-2.42 us ff_hot, 2.43-3.04 us ss_hot (2 of 30 over), 2.64-4.22 us ss_cold (18 of 30 over) | 30 samples a corner |
+| ref_start | <= 3 us | 1.83-2.06 us tt, 1.49-2.35 us ff_hot, 2.25-2.79 us ss_hot, 2.87-4.49 us ss_cold (23 of 30 over) | 30 samples a corner |
 | ref_tempco | <= 30 ppm/C | 23.1 ppm/C at 1.65 V, 23.5 ppm/C at 1.95 V | tt |
 | ref_line | <= 0.1 %/V | 0.027 tt, 0.043 ss_cold, 0.034 ss_hot, 0.018 ff_hot | every corner |
-| ref_iq | <= 5 uA | 3.69 uA | tt, 1.8 V, 27 C |
+| ref_iq | <= 5 uA | 3.70 uA | tt, 1.8 V, 27 C |
 
 Loop gain, broken at VP (the gates of the three sources and of the bias copy
 driven through a large inductor) with the detector in place, outside CI. It
