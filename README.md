@@ -32,7 +32,7 @@ high, from the on-chip bandgap ldo_ref, trimmed by a six-bit code.
 ## Results
 
 The headline rows below come from the full `signoff run signoff/ldo.toml` in
-a clean clone of commit 9eb53ea on 2026-12-24 (SIGNOFF OPEN: every row met
+a clean clone of commit 6604e2e on 2026-12-24 (SIGNOFF OPEN: every row met
 but function_typ and ref_start, which are listed in signoff/pending, and every planted fault caught), as the
 [datasheet](doc/datasheet.md) gives them under Electrical characteristics.
 Extracted means the extracted layouts of ldo_erramp, ldo_afb and ldo_sre with
@@ -64,7 +64,7 @@ notes. `signoff run` leaves the full table in build/signoff/ldo/spec/table.md.
 | ref_start (own) | <= 3 us | 4.49 us (not met) | ss_cold, sample 20 | schematic ldo_ref |
 | ref_tempco (own) | <= 30 ppm/C | 23.5 ppm/C | tt, 1.95 V | schematic ldo_ref |
 | wake_int (own) | <= 20 us | 11.4 us | ss_hot, 1.65 V | extracted core, schematic ldo_ref |
-| iq_int (own) | <= 60 uA | 57.1 uA | tt | extracted core, schematic ldo_ref |
+| iq_int (own) | <= 60 uA | 56.9 uA | tt | extracted core, schematic ldo_ref, sequencer logic in d_cosim |
 
 The sequencer's slack is timed by `make seq-flow` (OpenROAD-flow-scripts,
 sky130hd, 2 cores, about 3 minutes) on the routed, extracted design at both
@@ -109,7 +109,7 @@ make seq-flow # places and routes the sequencer (part of make build)
 make test     # builds everything, runs the own tests, then signoff run on each configuration
 ```
 
-`make` takes about three minutes, two of them in the sequencer's flow, and `make test` about 12 minutes on an idle 8-core machine (11 minutes for the run above) and longer on a loaded one.
+`make` takes about three minutes, two of them in the sequencer's flow, and `make test` about 30 minutes on 8 cores (29 min 17 s for the run above), most of it the iq bench's one gate-level run (22 minutes).
 
 `.ci/run` installs the Debian packages it needs and calls `make test`. One
 bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.

@@ -83,7 +83,7 @@ with the clock.
 
 The limits are the specification's, and rows marked (own) are the project's
 additions. Every worst figure comes from one full `signoff run
-signoff/ldo.toml` in a clean clone of commit 9eb53ea on 2026-12-24 (`.ci/run`,
+signoff/ldo.toml` in a clean clone of commit 6604e2e on 2026-12-24 (`.ci/run`,
 which runs `make test`), at the four
 locked corners: tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V,
 105 C) and ff_hot (1.95 V, 105 C), at the supply and load points of each row.
@@ -236,8 +236,14 @@ start within 3 us (Layout).
 | ref_iq | ldo_ref's supply current | <= 5 uA | 3.70 uA | tt | ref_iq | met |
 | wake_int | EN to VOUT within 2 % at 1 mA, both supply ends | <= 20 us | 11.4 us | ss_hot, 1.65 V | wake | met |
 | wake_peak_int | highest VOUT on a wake, no load and 1 mA, both supply ends | <= 1.47 V | 1.423 V | tt, no load, 1.65 V | wake | met |
-| iq_int | the whole macro, no load, 1.8 V, 27 C | <= 60 uA | 57.1 uA | tt | iq | met |
+| iq_int | the whole macro, no load, 1.8 V, 27 C | <= 60 uA | 56.9 uA | tt | wake (supply current after PGOOD) | met |
 | shutdown_int | sleep current with REF_SEL high, 1.95 V, 27 C | <= 1 uA | 0.0045 uA | ff_hot | shutdown | met |
+
+iq_int is read from the wake bench's supply current 34-39 us after EN at no
+load, with the sequencer's logic in d_cosim. That leaves out the logic
+cells' clock current, 0.15 uA at tt in pin mode (53.23 uA there against the
+gate-level iq bench's 53.38 uA), so the whole macro draws about 57.1 uA in
+internal mode.
 
 In the internal mode the VREF pin was held at a wrong 0.3 V, and the core's
 VREF read 0.4977-0.4996 V, so the pin side of ldo_refsel stays open. At

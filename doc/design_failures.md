@@ -665,7 +665,7 @@ saturation at -40 C, the macro settles at every corner and both supply ends
 (VREF 0.4973-0.4999 V), the trim bench finds the started state in all 120
 sample-corners, every start at tt and ff_hot from -40 C is under 2.81 us,
 and ss_hot is met (at most 2.79 us). At ss_cold 21 of 30 starts still take
-3.0-4.54 us (23 of 30, 3.0-4.49 us, in the clean-clone run of 9eb53ea): the release comes after VBG's overshoot as before, and the
+3.0-4.54 us (23 of 30, 3.0-4.49 us, in the clean-clone run of 6604e2e): the release comes after VBG's overshoot as before, and the
 last 0.5 % is a slow ring of the gate line near 1 MHz.
 
 ### The core's VREF kicked in internal mode

@@ -58,7 +58,7 @@ mismatch.
 
 ## Results
 
-From the clean-clone run of 9eb53ea (`signoff run signoff/ldo.toml`), on the
+From the clean-clone run of 6604e2e (`signoff run signoff/ldo.toml`), on the
 schematic:
 
 | row | limit | result | run |
