@@ -92,9 +92,9 @@ build/signoff/ldo/spec/table.md.
 
 The source column says what was simulated. Extracted means the extracted
 layouts of ldo_erramp, ldo_afb and ldo_sre with the schematics of ldo_bias
-and ldo_pass, which are not drawn. Every transistor row below ran on that
-netlist, and signoff reports it as "on the schematic" because two of its
-cells are schematics. The sequencer rows come from logic simulation and the
+and ldo_pass, which are not drawn, and of ldo_ref and ldo_refsel. Every
+transistor row below ran on that netlist, and signoff reports it as "on the
+schematic" because some of its cells are schematics. The sequencer rows come from logic simulation and the
 OpenROAD flow.
 
 | row | quantity | limit | worst | where | run | source | state |
