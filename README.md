@@ -109,7 +109,7 @@ make seq-flow # places and routes the sequencer (part of make build)
 make test     # builds everything, runs the own tests, then signoff run on each configuration
 ```
 
-`make` takes about three minutes, two of them in the sequencer's flow, and `make test` about 30 minutes on 8 cores (29 min 17 s for the run above), most of it the iq bench's one gate-level run (22 minutes).
+`make` takes about three minutes, two of them in the sequencer's flow, and `make test` about 30 minutes on 8 cores (29 min 17 s for the run above, 32 min for the clean-clone run of 7d13fad), most of it the iq bench's one gate-level run (22 minutes).
 
 `.ci/run` installs the Debian packages it needs and calls `make test`. One
 bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.
