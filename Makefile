@@ -63,7 +63,7 @@ plot-function: build
 	tclsh benches/plot.tcl build/signoff/plot-function/spec/function build/plots/function
 
 # crossings of the specification's ranges beyond the locked corners, one sim at a time
-LOOP_POINTS := --at iload=0,50u,500u,3m,10m --at cload=10p,100p
+LOOP_POINTS := --at iload=0,50u,100u,200u,500u,3m,10m --at cload=10p,100p
 CROSSINGS := build/records/crossings
 .PHONY: crossings
 crossings: build

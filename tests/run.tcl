@@ -35,6 +35,7 @@ foreach suite {
     {tclsh tests/model_fit_test.tcl}
     {tclsh tests/model_bench_test.tcl}
     {tclsh tests/trim_test.tcl}
+    {tclsh tests/comp_total_test.tcl}
     {tclsh tests/bode_test.tcl}
     {tclsh tests/sweep_test.tcl}
     {make --no-print-directory test-seq-netlist}
