@@ -128,18 +128,21 @@ sheet-step: build
 	done
 
 # main-loop gain and phase, no load and 10 mA, 10 and 100 pF, typical
+# temp is given because pm_afb_cold's own -40 C would otherwise add four runs
 sheet-loop: build
 	$(NEED_GNUPLOT)
-	signoff sim signoff/ldo.toml loop --corner tt --at vdd=1.8 --at iload=0,10m --at cload=10p,100p -j 2 \
+	signoff sim signoff/ldo.toml loop --corner tt --at vdd=1.8 --at temp=27 --at iload=0,10m --at cload=10p,100p -j 2 \
 		--out $(SHEET_RUNS)/loop
 	tclsh benches/bode.tcl $(SHEET_RUNS)/loop/spec/loop
 	tclsh benches/plot.tcl -bode $(SHEET_RUNS)/loop/spec/loop bode.txt $(SHEET_PLOTS)/loop_gain.png
 
 # wake into 1 mA at the slowest corner, ss_hot and 1.65 V
+# ref_sel and temp are given so that the internal-mode rows add no runs; iq_int,
+# judged on this one run at 1 mA, is missed, so the plot is made regardless
 sheet-wake: build
 	$(NEED_GNUPLOT)
-	signoff sim signoff/ldo.toml wake --corner ss_hot --at vdd=1.65 --at rload=1.4k --at plot=1 -j 1 \
-		--out $(SHEET_RUNS)/wake
+	signoff sim signoff/ldo.toml wake --corner ss_hot --at vdd=1.65 --at rload=1.4k --at ref_sel=0 --at temp=105 \
+		--at plot=1 -j 1 --out $(SHEET_RUNS)/wake || echo "sheet-wake: see the run above"
 	tclsh benches/plot.tcl -figure $(SHEET_RUNS)/wake/spec/wake sequence.data $(SHEET_PLOTS)/wake.png \
 		EN,PGOOD/BIAS_EN,AMP_EN,PASS_EN/VOUT
 

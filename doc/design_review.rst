@@ -175,7 +175,7 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - the crossings ran on schematics, after the cells were drawn
      - medium
      - records/ldo_records.toml lists the three layouts, as signoff/ldo.toml does
-     - ``make crossings`` rerun on the extracted cells and the final loop (README, Crossings): every locked row met at every crossing; least pm_afb 46.3 deg and pm 57.8 deg at ff_cold (100 pF, 50 uA and 0 mA), under the project's own 50 and 60 deg, which hold at the four locked corners only. Done
+     - ``make crossings`` of 2026-12-24 on the extracted cells (README, Crossings): every locked row met at every crossing; least pm_afb 46.5 deg and pm 58.1 deg at ff_cold (100 pF, 100 uA and 0 mA), under the project's own 50 and 60 deg, which hold at the four locked corners only. Done
    * - M5
      - the README has no results table
      - low
@@ -235,4 +235,4 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - Mp was said to leak most at fs, which no bench runs
      - none
      - none needed: single-device runs give ff as the worst (3.1 uA against 0.59 uA at fs, W 1000, L 0.15, 1.95 V, 27 C)
-     - ``make crossings`` runs shutdown at fs and sf, 1.95 V, 27 C: 0.0019 and 0.0014 uA on the final loop
+     - ``make crossings`` runs shutdown at fs and sf, 1.95 V, 27 C: 0.0106 and 0.0026 uA in its run of 2026-12-24, with ldo_ref and the routed sequencer in the macro

@@ -26,7 +26,7 @@ set pmos_row {
 }
 set ra {l 1500 segments 40}
 set rb {l 300 segments 8}
-set ca {w 13.2 l 13.2}
+set ca {w 12.2 l 12.2}
 
 # Channels, bottom up; each track is net, width
 # In the middle channel the NMOS gates land below the PMOS strips, so that

@@ -33,10 +33,12 @@ XR2C R2B R2C VSS sky130_fd_pr__res_high_po w=1.41 l=107
 XR2D R2C R2D VSS sky130_fd_pr__res_high_po w=1.41 l=107
 XR2E R2D VSS VSS sky130_fd_pr__res_high_po w=1.41 l=107
 * cancel the tap's delay
-* the divider's own capacitance lags FB by about 20 ns; 0.2 pF across R1
-* restores it, bottom plate (c1) on VOUT. Av senses FB, so more lead here
-* lifts the active-feedback loop's gain at no load and 10 pF
-XC1 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* the divider's own capacitance lags FB by about 20 ns; 0.24 pF across R1
+* restores it, bottom plate (c1) on VOUT. Av senses FB, so the same lead
+* lifts the active-feedback loop's phase where Mp's weak-inversion pole with
+* 100 pF nears its crossing (70-300 uA, ff, -40 C), and its gain at no load
+* and 10 pF: 11 um left that loop 50.6 deg at ss_hot, 10 um 44.2 deg at ff
+XC1 FB VOUT sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 
 * output pull-down: ~0.3 mA at 1.4 V, takes 100 pF from 1.4 V to 0.1 V in 0.6 us; held
 * on until the clamp lets go, against gm4's current into VOUT while N1 is low

@@ -72,9 +72,10 @@ Liberty corners in one session, and the seq_flow bench reads it
 (flow/seq_final.tcl writes each corner's worst slack). The least hold slack is
 on the synchroniser's second flop.
 
-Compensation totals 1.97 pF at the kit's 2 fF/um2 for MIM: Cm 0.11 pF, the
-Miller capacitor beside Mp's gate-drain 1.31 pF, the slew path's Ca 0.35 pF
-and the divider's MIM 0.2 pF.
+Compensation totals 1.988 pF on the kit's MIM model at typical passives, its
+area term and the 0.15 um that it adds to each side (row comp_total): Cm
+117 fF, the Miller capacitor Cf beside Mp's gate-drain 1326 fF, the divider's
+C1 240 fF and the slew path's Ca 305 fF.
 
 Quiescent current by block, `make iq-breakdown` at tt, 1.8 V, no load, from
 the extracted drawn cells (the iq bench, with the routed sequencer, gives
@@ -138,7 +139,7 @@ outside its specification.
 | `make headroom` | Vds - Vdsat of every device that must stay saturated, ss_cold, 1.65 V, 10 mA (least: a unit of Av's tail, 35 mV, then the first stage's tail 57 mV and Mp 69 mV), then ldo_ref at ss_cold and ss_hot (least: its input pair, 0.12 V at ss_cold, and its tail, 0.093 V at ss_hot) |
 | `make ringdown` | no-load ring-down after a 50 uA pulse at 10 and 100 pF, every corner and both supply ends |
 | `make wake-loaded` | wake into 10 mA at every corner and both supply ends (CI's pgood_valid row already covers 10 mA at every corner and both supply ends, and in the run above PGOOD came at least 14.1 us after VOUT had settled) |
-| `make crossings` | step, loop and shutdown at the crossings of the specification's ranges beyond the locked corners (about 13 minutes) |
+| `make crossings` | step, loop and shutdown at the crossings of the specification's ranges beyond the locked corners (about 14 minutes) |
 | `make iq-breakdown` | quiescent current of each block at tt, 1.8 V, 27 C, no load (a few seconds) |
 | `make datasheet-plots` | the datasheet's curves and layout pictures in doc/plots (`make sheet-step`, `sheet-loop`, `sheet-wake`, `sheet-iq`, `sheet-psr`, `sheet-line`, `sheet-ref`, `sheet-layout` one at a time), needs gnuplot-nox and KLayout (about an hour, mostly sheet-iq) |
 | `make supply-records` | the extracted core's supply rejection (0.1 and 10 mA, 10 and 100 pF) and line step (1 and 10 mA, 100 pF) at every corner, the datasheet's two tables (under a minute) |
@@ -158,30 +159,33 @@ run fails.
 ### Crossings
 
 `make crossings` runs the loop bench over the loads and capacitors of the pm
-row and the step bench at both supply ends where the corner leaves the supply
-free, with ldo_erramp, ldo_afb and ldo_sre from their extracted layouts and
-ldo_bias and ldo_pass from their schematics, as in sign-off. The table below is
-its run of 2026-12-23 on the final loop (Cm 112 fF, Cf 1.31 pF). Every run gave
-its figures, and no step run rings past the step bench's limit of three turns.
+row with 100 and 200 uA added, and the step bench at both supply ends where
+the corner leaves the supply free, with ldo_erramp, ldo_afb and ldo_sre from
+their extracted layouts and ldo_bias and ldo_pass from their schematics, as in
+sign-off. The table below is its run of 2026-12-24 (C1 240 fF, Ca 305 fF).
+Every run gave its figures, and no step run rings past the step bench's limit
+of three turns.
 
 | corner | process, supply, temperature, passives | least pm_deg | least gm_db | least pm_afb_deg | worst undershoot, overshoot (100 pF) |
 |---|---|---|---|---|---|
-| ss_cold_hv | ss, 1.95 V, -40 C, high | 74.7 | 16.9 | 52.4 (100 pF, 50 uA) | 102.6, 83.8 mV |
-| ss_hot_hv | ss, 1.95 V, 105 C, high | 72.8 | 20.2 | 53.2 (10 pF, 0 mA) | 130.4, 85.7 mV |
-| ff_cold | ff, both ends, -40 C, low | 57.8 (100 pF, 0 mA, 1.65 V) | 10.9 (100 pF, 50 uA, 1.65 V) | 46.3 (100 pF, 50 uA, 1.95 V) | 99.6, 66.8 mV |
-| ss_cold_rclow | ss, both ends, -40 C, low | 58.8 (100 pF, 0 mA, 1.65 V) | 12.1 (100 pF, 50 uA, 1.65 V) | 50.4 (100 pF, 500 uA, 1.95 V) | 103.0, 61.0 mV |
-| ss_hot_rclow | ss, both ends, 105 C, low | 64.6 | 15.7 | 51.6 (100 pF, 500 uA, 1.95 V) | 127.4, 60.2 mV |
-| ff_hot_rchigh | ff, both ends, 105 C, high | 70.8 | 17.7 | 56.1 | 135.7, 113.7 mV |
+| ss_cold_hv | ss, 1.95 V, -40 C, high | 74.7 | 18.0 | 52.3 (100 pF, 200 uA) | 98.6, 82.8 mV |
+| ss_hot_hv | ss, 1.95 V, 105 C, high | 72.9 | 21.0 | 51.1 (10 pF, 0 mA) | 123.6, 84.4 mV |
+| ff_cold | ff, both ends, -40 C, low | 58.1 (100 pF, 0 mA, 1.65 V) | 11.6 (100 pF, 50 uA, 1.65 V) | 46.5 (100 pF, 100 uA, 1.95 V) | 95.7, 66.0 mV |
+| ss_cold_rclow | ss, both ends, -40 C, low | 59.0 (100 pF, 0 mA, 1.65 V) | 12.8 (100 pF, 50 uA, 1.65 V) | 49.3 (100 pF, 200 uA, 1.95 V) | 98.7, 60.3 mV |
+| ss_hot_rclow | ss, both ends, 105 C, low | 64.7 | 16.5 | 52.0 (10 pF, 0 mA, 1.95 V) | 122.2, 60.1 mV |
+| ff_hot_rchigh | ff, both ends, 105 C, high | 70.9 | 18.8 | 54.2 (100 pF, 200 uA, 1.95 V) | 129.9, 112.3 mV |
 
 Every crossing meets the locked rows (pm and pm_afb 45 deg, gm 10 dB, 200 mV).
 The project's own 50 deg of pm_afb and the 60 deg of the stretch row hold at
-the four locked corners only: fast and cold (ff_cold) gives 46.3 deg of pm_afb
-and 57.8 deg of pm, and the low-passive slow corners 58.8 deg of pm. These
-points are recorded here and not mended. The shutdown current at 1.95 V, 27 C
-is 0.0019 uA at fs and 0.0014 uA at sf. With 20 fF more on N1 (the loop
+the four locked corners only: fast and cold (ff_cold) gives 46.5 deg of pm_afb
+and 58.1 deg of pm, and the low-passive slow corners give 59.0 deg of pm and
+49.3 deg of pm_afb (ss_cold_rclow, 200 uA, 100 pF, 1.95 V). These points are
+recorded here and not mended. The row pm_afb_cold holds ff_cold's loads from
+70 to 200 uA into 100 pF at 1.95 V in CI. The shutdown current at 1.95 V,
+27 C is 0.0106 uA at fs and 0.0026 uA at sf. With 20 fF more on N1 (the loop
 bench's cn1_extra), the margins hardly move: at ss_hot, 10 mA, 100 pF pm goes
-from 79.6 to 79.1 deg and pm_afb from 79.4 to 80.1 deg; at ff_hot, 0 mA, 10 pF
-pm goes from 80.5 to 80.2 deg and pm_afb from 58.9 to 60.7 deg.
+from 79.6 to 79.1 deg and pm_afb from 80.1 to 81.2 deg; at ff_hot, 0 mA, 10 pF
+pm goes from 80.6 to 80.3 deg and pm_afb from 57.1 to 59.0 deg.
 
 ### Quiescent current by block
 
@@ -208,15 +212,15 @@ points a decade. ngspice's .pz was tried at tt, 1.65 V, 10 mA, 10 pF with both
 loops closed and returned 484 of 603 poles in the right half plane, although
 the step bench settles at that point, so no .pz figure is used.
 
-The run below is `make pz` of 2026-12-23 on the final loop, with the drawn
-cells from their extracted layouts, at 10 mA and 10 pF.
+The run below is `make pz` of 2026-12-24, with the drawn cells from their
+extracted layouts, at 10 mA and 10 pF.
 
 | corner | av_pole_hz, 1.65 V | fc_inner_hz, 1.65 V | av_pole_hz, 1.95 V | fc_inner_hz, 1.95 V | av_pole_over_fc, 1.95 V |
 |---|---|---|---|---|---|
-| tt | 9.90 MHz | 3.48 MHz | 10.07 MHz | 4.60 MHz | 2.19 |
-| ss_cold | 8.33 MHz | 3.06 MHz | 8.54 MHz | 4.07 MHz | 2.10 |
-| ss_hot | 8.42 MHz | 2.88 MHz | 8.55 MHz | 4.04 MHz | 2.12 |
-| ff_hot | 12.09 MHz | 3.98 MHz | 12.27 MHz | 5.62 MHz | 2.18 |
+| tt | 9.90 MHz | 3.71 MHz | 10.07 MHz | 4.95 MHz | 2.03 |
+| ss_cold | 8.33 MHz | 3.27 MHz | 8.54 MHz | 4.39 MHz | 1.95 |
+| ss_hot | 8.42 MHz | 3.09 MHz | 8.55 MHz | 4.36 MHz | 1.96 |
+| ff_hot | 12.09 MHz | 4.23 MHz | 12.27 MHz | 6.05 MHz | 2.03 |
 
 ### Model records
 

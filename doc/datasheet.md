@@ -4,14 +4,15 @@ tahr_ldo is a capacitor-less low-dropout regulator, delivered as a hard macro
 on SKY130 (sky130A). It supplies 1.4 V at up to 10 mA to a power-gated domain
 from a 1.65 to 1.95 V input, over -40 to 105 C, into 10 to 100 pF of load
 capacitance. No external capacitor is needed. The loop is compensated by
-active feedback: a small gain stage drives a Miller capacitor of 0.11 pF into
+active feedback: a small gain stage drives a Miller capacitor of 0.12 pF into
 the first stage's output, and a feedforward PMOS from that node into VOUT
 places a zero on the pass gate's pole (after "A Novel Frequency Compensation
 Scheme for On-Chip Low-Dropout Voltage Regulators", sections III-A and
 III-B). A capacitively coupled pull-down speeds up the pass gate on load
-steps. The on-chip compensation totals 1.97 pF (Cm 0.11 pF, the Miller
-capacitor beside Mp's gate-drain 1.31 pF, the slew path's Ca 0.35 pF and the
-divider's MIM 0.2 pF).
+steps. The on-chip compensation totals 1.988 pF on the kit's MIM model at
+typical passives, area and edges (Cm 0.117 pF, the Miller capacitor beside
+Mp's gate-drain 1.326 pF, the divider's MIM 0.240 pF and the slew path's Ca
+0.305 pF).
 
 The reference comes either from the VREF pin or from the on-chip bandgap
 ldo_ref, selected by REF_SEL. The on-chip reference is trimmed by a six-bit
@@ -175,8 +176,8 @@ and an awake regulator stays awake.
 ![wake sequence](plots/wake.png)
 
 `make sheet-wake`, from `signoff sim signoff/ldo.toml wake --corner ss_hot
---at vdd=1.65 --at rload=1.4k --at plot=1`: extracted core, sequencer in
-d_cosim, 100 pF and 1.4 kOhm on VOUT.
+--at vdd=1.65 --at rload=1.4k --at ref_sel=0 --at temp=105 --at plot=1`:
+extracted core, pin mode, sequencer in d_cosim, 100 pF and 1.4 kOhm on VOUT.
 
 ## On-chip reference
 
@@ -268,8 +269,8 @@ Extracted means the drawn cells from their extracted layouts, as in the table.
 --at vdd=1.65 --at plot=1`: extracted core, load stepped 0.1 to 10 mA at
 10 us and back at 40 us with 1 us edges, at the corner where the undershoot is
 largest. The left column shows the step up, the right one the release. In this
-run the undershoot is 136 mV into 100 pF and 119 mV into 10 pF, and the
-overshoot into 100 pF is 92 mV. Most of the undershoot comes in the first
+run the undershoot is 131 mV into 100 pF and 115 mV into 10 pF, and the
+overshoot into 100 pF is 90 mV. Most of the undershoot comes in the first
 100 ns of the edge, while Mp leaves its light-load idle current.
 
 ### Loop gain
@@ -277,11 +278,11 @@ overshoot into 100 pF is 92 mV. Most of the undershoot comes in the first
 ![main-loop gain and phase](plots/loop_gain.png)
 
 `make sheet-loop`, from `signoff sim signoff/ldo.toml loop --corner tt --at
-vdd=1.8 --at iload=0,10m --at cload=10p,100p`: extracted core, main loop
+vdd=1.8 --at temp=27 --at iload=0,10m --at cload=10p,100p`: extracted core, main loop
 broken at the divider tap with the active-feedback loop closed, Middlebrook's
 loop gain from double injection (benches/bode.tcl). In these runs the phase
-margin is 69.1 deg at no load and 100 pF, and 79.5 to 80.9 deg at the other
-three points, with the unity-gain crossing between 362 and 412 kHz.
+margin is 69.2 deg at no load and 100 pF, and 79.6 to 80.9 deg at the other
+three points, with the unity-gain crossing between 361 and 410 kHz.
 
 ### Quiescent current against temperature
 
@@ -316,25 +317,25 @@ the highest value between 10 Hz and 100 MHz.
 
 | corner | load, capacitance | 10 Hz | 100 kHz | 1 MHz | peak |
 |---|---|---|---|---|---|
-| tt, 1.8 V | 0.1 mA, 10 pF | -85.2 | -23.5 | -9.5 | -1.7 |
-| tt, 1.8 V | 0.1 mA, 100 pF | -85.2 | -23.5 | -7.7 | -3.3 |
-| tt, 1.8 V | 10 mA, 10 pF | -85.5 | -23.5 | -10.1 | +2.1 |
-| tt, 1.8 V | 10 mA, 100 pF | -85.5 | -23.5 | -10.1 | +2.6 |
-| ss_cold, 1.65 V | 0.1 mA, 10 pF | -74.3 | -22.4 | -8.3 | -0.7 |
-| ss_cold, 1.65 V | 0.1 mA, 100 pF | -74.3 | -22.4 | -6.6 | -2.4 |
-| ss_cold, 1.65 V | 10 mA, 10 pF | -74.5 | -22.3 | -8.2 | +1.9 |
-| ss_cold, 1.65 V | 10 mA, 100 pF | -74.5 | -22.3 | -8.2 | +2.1 |
-| ss_hot, 1.65 V | 0.1 mA, 10 pF | -80.3 | -21.5 | -8.8 | -1.6 |
-| ss_hot, 1.65 V | 0.1 mA, 100 pF | -80.3 | -21.5 | -6.8 | -3.8 |
-| ss_hot, 1.65 V | 10 mA, 10 pF | -80.6 | -21.4 | -8.1 | +1.7 |
-| ss_hot, 1.65 V | 10 mA, 100 pF | -80.6 | -21.4 | -8.0 | +1.9 |
+| tt, 1.8 V | 0.1 mA, 10 pF | -85.2 | -23.5 | -9.6 | -1.7 |
+| tt, 1.8 V | 0.1 mA, 100 pF | -85.2 | -23.5 | -7.9 | -3.9 |
+| tt, 1.8 V | 10 mA, 10 pF | -85.5 | -23.5 | -10.3 | +2.2 |
+| tt, 1.8 V | 10 mA, 100 pF | -85.5 | -23.5 | -10.2 | +2.7 |
+| ss_cold, 1.65 V | 0.1 mA, 10 pF | -74.3 | -22.4 | -8.5 | -0.7 |
+| ss_cold, 1.65 V | 0.1 mA, 100 pF | -74.3 | -22.4 | -6.8 | -3.0 |
+| ss_cold, 1.65 V | 10 mA, 10 pF | -74.5 | -22.3 | -8.4 | +1.9 |
+| ss_cold, 1.65 V | 10 mA, 100 pF | -74.5 | -22.3 | -8.4 | +2.2 |
+| ss_hot, 1.65 V | 0.1 mA, 10 pF | -80.3 | -21.5 | -9.0 | -1.6 |
+| ss_hot, 1.65 V | 0.1 mA, 100 pF | -80.3 | -21.5 | -7.0 | -4.4 |
+| ss_hot, 1.65 V | 10 mA, 10 pF | -80.6 | -21.4 | -8.3 | +1.8 |
+| ss_hot, 1.65 V | 10 mA, 100 pF | -80.6 | -21.4 | -8.3 | +2.1 |
 | ff_hot, 1.95 V | 0.1 mA, 10 pF | -86.2 | -26.7 | -10.7 | -2.7 |
-| ff_hot, 1.95 V | 0.1 mA, 100 pF | -86.2 | -26.7 | -9.2 | -4.2 |
-| ff_hot, 1.95 V | 10 mA, 10 pF | -87.1 | -26.7 | -11.6 | +2.3 |
-| ff_hot, 1.95 V | 10 mA, 100 pF | -87.1 | -26.7 | -11.6 | +2.9 |
+| ff_hot, 1.95 V | 0.1 mA, 100 pF | -86.2 | -26.7 | -9.3 | -4.8 |
+| ff_hot, 1.95 V | 10 mA, 10 pF | -87.1 | -26.7 | -11.7 | +2.4 |
+| ff_hot, 1.95 V | 10 mA, 100 pF | -87.1 | -26.7 | -11.7 | +3.1 |
 
 At 10 mA into 100 pF, VOUT follows VIN within 3 dB from about 3.5 to 50 MHz
-and moves more than VIN from 5 to 22 MHz (+2.6 dB at 9 MHz at tt). If your
+and moves more than VIN from 5.6 to 22 MHz (+2.7 dB at 9 MHz at tt). If your
 supply carries ripple in that band, filter it before VIN.
 
 ### Line transient
@@ -357,14 +358,14 @@ first edge.
 
 | corner | load | VIN rising (mV) | VIN falling (mV) |
 |---|---|---|---|
-| tt | 1 mA | +28.5 | -36.7 |
-| tt | 10 mA | +28.4 | -37.4 |
-| ss_cold | 1 mA | +30.9 | -45.1 |
-| ss_cold | 10 mA | +30.9 | -45.6 |
-| ss_hot | 1 mA | +35.6 | -42.8 |
-| ss_hot | 10 mA | +35.4 | -43.7 |
-| ff_hot | 1 mA | +21.4 | -25.5 |
-| ff_hot | 10 mA | +21.0 | -26.3 |
+| tt | 1 mA | +28.3 | -36.7 |
+| tt | 10 mA | +28.2 | -37.3 |
+| ss_cold | 1 mA | +30.5 | -45.0 |
+| ss_cold | 10 mA | +30.5 | -45.6 |
+| ss_hot | 1 mA | +34.9 | -42.7 |
+| ss_hot | 10 mA | +34.6 | -43.6 |
+| ff_hot | 1 mA | +21.1 | -25.6 |
+| ff_hot | 10 mA | +20.8 | -26.3 |
 
 In the plotted runs VOUT is back within 1 mV of its level 0.7 to 1.0 us
 after the end of each edge. The settled output at 1.95 V differs
@@ -386,7 +387,7 @@ switch stay schematics for now.
 | cell | size |
 |---|---|
 | ldo_erramp | 152.14 x 66.58 um |
-| ldo_afb | 73.41 x 84.63 um |
+| ldo_afb | 73.91 x 84.63 um |
 | ldo_sre | 69.50 x 49.70 um |
 | ldo_ref | 183.69 x 355.38 um |
 

@@ -366,9 +366,10 @@ withdrawn. A larger divider MIM (C1) raises pm by phase lead in the main
 loop, but Av senses FB, so the same lead lifts the inner loop's gain at no
 load and 10 pF: C1 at 0.6 pF gave pm 61 deg and pm_afb 41 deg (schematic,
 ss_hot, 1.95 V). Cm at 128 fF, with Cf at 1.29 pF and gm4 at W 40 um, gave pm
-67.5 deg and pm_afb 47.0 deg (extracted, ff_hot, 500 uA, 100 pF, 1.95 V). The kept set is Cm 112 fF, Cf 1.31 pF and
-C1 0.2 pF, 1.97 pF in all: pm 61.3 deg (ff_hot, 0 mA, 100 pF, 1.65 V) and
-pm_afb 51.2 deg (ff_hot, 500 uA, 100 pF, 1.95 V), extracted.
+67.5 deg and pm_afb 47.0 deg (extracted, ff_hot, 500 uA, 100 pF, 1.95 V). This round kept Cm 112 fF, Cf
+1.31 pF and C1 0.2 pF, 1.97 pF at 2 fF/um2 on area alone: pm 61.3 deg (ff_hot,
+0 mA, 100 pF, 1.65 V) and pm_afb 51.2 deg (ff_hot, 500 uA, 100 pF, 1.95 V),
+extracted. C1 and Ca were changed later (Compensation budget).
 
 ### Quiescent current
 The return sink of gm4 was cut by 2.2 uA (XSK4 from W 6 to W 3 um), so Mp
@@ -464,6 +465,51 @@ current is also inside the likely mismatch of a 0.2 uA branch against XUF.
 That spread, the boost's rest current at the other corners and the signoff
 benches were not run, because the gate at tt already failed. The row stays in
 signoff/pending.
+
+## Compensation budget
+
+Two small misses shared the compensation capacitance. Loop figures in this
+section come from `signoff sim signoff/ldo.toml loop` with ldo_erramp, ldo_afb
+and ldo_sre extracted, and the rows named are those of signoff/ldo.toml.
+
+### Active-feedback margin at ff, -40 C
+At ff with low passives, -40 C and 1.95 V, pm_afb read 45.1, 44.4, 44.2 and
+44.8 deg at 70, 100, 130 and 200 uA into 100 pF. Between about 70 and
+300 uA Mp's weak-inversion pole with 100 pF comes nearest the active-feedback
+loop's crossing (2.4 to 3.5 MHz there), and the pm rows and the crossings
+record took 0, 50 and 500 uA only, so no run had shown it. The row
+pm_afb_cold now holds these four loads. Cf 0.8 um wider on each side gave
+45.7 deg at 130 uA for about 85 fF more, which the budget below did not
+allow.
+
+C1, the divider's MIM, is the cheaper lever. Av senses FB, so the lead that
+C1 gives the tap arrives at the inner loop's crossing: at Cf 1.31 pF, 130 uA,
+C1 of 8, 10 and 12 um on a side gave 38.4, 44.2 and 49.0 deg. The same lead
+lifts the inner loop's gain at no load and 10 pF, where the margin was least
+at ss_hot, 1.95 V:
+
+- C1 11.5 um with Cf 25.0 um gave 46.7 deg at ff, -40 C, but 49.2 deg at
+  ss_hot, 10 pF, no load, under pm_afb_margin's 50 deg (C1 12 um, 48.0 deg).
+  Dropped.
+- The same with Av 9 % lower (Rv 384 um in place of 420 um) held pm_afb at
+  51.8 deg or more everywhere, but pm fell to 58.3 deg at ff_hot, no load,
+  100 pF, 1.65 V, under the stretch row's 60 deg, because the main loop's
+  crossing rises as Av falls. Dropped.
+- C1 10.8 um with Cf unchanged: at least 46.3 deg at ff, -40 C, 1.95 V over
+  50 to 300 uA and 10 and 100 pF, and 51.1 deg at ss_hot, 10 pF, no load,
+  1.95 V. Kept.
+
+### Compensation total on the kit's model
+Cm, Cf, C1 and Ca had been sized at 2 fF/um2 on their drawn area, 1.97 pF.
+The kit's model of sky130_fd_pr__cap_mim_m3_1 widens each side by 0.15 um,
+about 0.15 fF per um of perimeter, and gave 2.006 pF at typical passives
+against the specification's 2 pF. The bench comp_total now weighs the four
+on the kit's model from the cells as simulated. Ca in the slew path carries
+no signal in the small-signal loops (pm_afb moved by less than 0.01 deg from
+13.2 to 12.6 um), so it pays for the larger C1: at 12.2 um on a side the
+total is 1.988 pF, and the undershoot at ss_hot, 1.65 V reads 130.8 mV
+against 136.7 mV before, because C1's lead speeds the main loop as well.
+The function bench at tt gives -1.78 % against -1.83 % before.
 
 ## Sequencer
 

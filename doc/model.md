@@ -83,7 +83,7 @@ schematics, ldo_erramp, ldo_afb and ldo_sre as extracted layouts).
 | parameter | tt | block simulation |
 |---|---|---|
 | rdiv, beta | 349 kOhm, 0.357 | ldo_pass, VOUT held, Mp off: the divider's current and tap |
-| cff, cfb | 0.24 pF, 0.15 pF | ldo_pass, FB/VOUT at 10 MHz, plus the input capacitance of both amplifiers and the sense line |
+| cff, cfb | 0.18 pF, 0.15 pF | ldo_pass, FB/VOUT at 10 MHz, plus the input capacitance of both amplifiers and the sense line |
 | gm1 | 3.20 uS | ldo_erramp, N1 and VG held: N1's current against INP at 1 kHz |
 | r1, c1 | 1.72 GOhm, 0.123 pF | ldo_erramp and ldo_afb, N1 driven: its admittance (C1 less the part through Cm) |
 | i1_up, i1_down | 0.37 uA, 0.38 uA | ldo_erramp, INP swept 100 mV either way |
@@ -101,7 +101,7 @@ schematics, ldo_erramp, ldo_afb and ldo_sre as extracted layouts).
 | vx, x_low, x_high | 0.71 V, 0.07 V, 1.43 V | ldo_afb, SNSI swept 100 mV either way |
 | is4, vt4, nut4 | 30 uA, 0.96 V, 43 mV | ldo_afb: gm4 (0.36 mS at 23 uA) and the current 0.3 V below N1's rest |
 | i4_return | 28 uA | ldo_afb, N1 at VIN: what is left is the return sink |
-| ca, ra | 0.38 pF, 1.27 MOhm | ldo_sre, VOUT driven: Ca, and the corner where VOUT's admittance turns resistive |
+| ca, ra | 0.32 pF, 1.20 MOhm | ldo_sre, VOUT driven: Ca, and the corner where VOUT's admittance turns resistive |
 | vin_fit | 1.8 V | the corner's supply, at which every block was held |
 | k1 | 1.08 | ldo_erramp, N1 and VG held, VIN driven: N1's current at 1 kHz times R1 |
 | c1_vin | 0.114 pF | ldo_erramp and ldo_afb, N1 held, VIN driven: N1's current at 100 kHz, less what Cm carries from X |
@@ -109,7 +109,7 @@ schematics, ldo_erramp, ldo_afb and ldo_sre as extracted layouts).
 | kx | 0.016 | ldo_afb, N1 and VOUT held, VIN driven: X at 1 kHz |
 | g4_vin | 1.8 uS | ldo_afb, VIN driven: VOUT's current at 1 kHz less gm4 |
 | kv1, kr1, t_r1 | 0.195 /V, 0.29 us, 0.21 us | ldo_erramp, N1 and VG riding on VIN, VIN 1.65 → 1.95 → 1.65 V in 1 us edges: gm1 settled at both ends, at the end of each edge, and its settling after the rising edge |
-| i_sre, drop_sre, v_sre, i_sre_max | 1 uA, 215 mV, 15 mV, 95 uA | ldo_sre, VOUT falling 0.4 V in 200 ns: M14's current against the sensed drop |
+| i_sre, drop_sre, v_sre, i_sre_max | 1 uA, 215 mV, 15 mV, 211 uA | ldo_sre, VOUT falling 0.4 V in 200 ns: M14's current against the sensed drop |
 
 ## Agreement with the transistors
 
@@ -119,10 +119,10 @@ The specification allows 20 %.
 
 | corner | transistors (mV) | model (mV) | error (%) |
 |---|---|---|---|
-| tt | 110.3 | 102.5 | -7.1 |
-| ss_cold | 104.7 | 94.6 | -9.6 |
-| ss_hot | 127.4 | 120.4 | -5.5 |
-| ff_hot | 111.4 | 103.9 | -6.7 |
+| tt | 113.5 | 106.8 | -5.9 |
+| ss_cold | 106.0 | 96.6 | -8.9 |
+| ss_hot | 130.4 | 122.9 | -5.8 |
+| ff_hot | 114.4 | 106.4 | -7.0 |
 
 The bench then runs ldo_core and the model side by side on the supply. An .ac from VIN
 gives VOUT/VIN at 100 kHz at 0.1 and 10 mA into 100 pF, and psr_err_db is the model's
@@ -145,14 +145,14 @@ rejection read 19 dB too good, and its line step twice too large through gm4 and
 
 | corner | undershoot, transistors / model (mV) | error (%) | PSR at 100 kHz, 10 mA, transistors / model (dB) | error (dB) | line step, 10 mA, rise and fall, transistors (mV) | model (mV) | error (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 110.3 / 102.5 | -7.1 | -24.6 / -24.0 | +0.59 | +25.4, -33.5 | +27.4, -32.0 | +7.7 |
-| ss_cold | 104.7 / 94.6 | -9.6 | -23.5 / -22.8 | +0.72 | +28.1, -41.3 | +29.5, -35.7 | -13.5 |
-| ss_hot | 127.4 / 120.4 | -5.5 | -22.5 / -22.0 | +0.56 | +32.1, -39.6 | +33.8, -38.5 | +5.5 |
-| ff_hot | 111.4 / 103.9 | -6.7 | -27.8 / -27.1 | +0.70 | +18.6, -23.4 | +20.2, -22.9 | +8.5 |
+| tt | 113.5 / 106.8 | -5.9 | -23.5 / -23.0 | +0.51 | +28.2, -37.3 | +30.7, -35.5 | +8.8 |
+| ss_cold | 106.0 / 96.6 | -8.9 | -22.3 / -21.8 | +0.62 | +30.5, -45.6 | +33.2, -39.6 | -13.1 |
+| ss_hot | 130.4 / 122.9 | -5.8 | -21.4 / -21.0 | +0.49 | +34.6, -43.6 | +37.7, -42.4 | +8.9 |
+| ff_hot | 114.4 / 106.4 | -7.0 | -26.7 / -26.1 | +0.61 | +20.8, -26.3 | +22.7, -25.7 | +9.4 |
 
 The errors are the worst over both loads (and both edges for the line step), which is
 what the rows judge. The PSR at 0.1 mA differs from that at 10 mA by less than 0.1 dB. The
-return ratio at 100 kHz is 45.1 dB on the transistors and 43.8 dB on the model at tt and
+return ratio at 100 kHz is 43.1 dB on the transistors and 41.8 dB on the model at tt and
 10 mA.
 
 These come from `signoff sim signoff/ldo.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`,
