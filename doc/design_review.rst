@@ -159,8 +159,8 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
    * - M1
      - light load has no margin: VOUT dips 1.64 % at the start of the ramp from no load (tt); pm_afb 45.3 deg, pm 56.5 deg
      - high
-     - Cm 112 fF, Cf 1.31 pF and the divider MIM 0.2 pF (compensation 1.97 pF); gm4's return sink cut by 2.2 uA. Raising stage 2's gain, a class-AB pull-down on VG and a more sensitive slew path were tried for the ramp and recorded in doc/design_failures.md (Light load)
-     - loop, 80 points, four corners: pm 61.3 deg (ff_hot, 0 mA, 100 pF, 1.65 V), pm_afb 51.2 deg (ff_hot, 500 uA, 100 pF, 1.95 V), held by the row pm_afb_margin (50 deg); iq 53.4 uA. function_typ -1.83 % at tt, open and listed in signoff/pending
+     - Cm 112 fF and Cf 1.31 pF, with the divider MIM and Ca resized since (B1); gm4's return sink cut by 2.2 uA. Raising stage 2's gain, a class-AB pull-down on VG and a more sensitive slew path were tried for the ramp and recorded in doc/design_failures.md (Light load)
+     - loop, 80 points, four corners: pm 61.5 deg (ff_hot, 0 mA, 100 pF, 1.65 V), pm_afb 51.1 deg (ss_hot, 0 mA, 10 pF, 1.95 V), held by the row pm_afb_margin (50 deg); iq 53.4 uA. function_typ -1.78 % at tt, open and listed in signoff/pending
    * - M2
      - N1 is driven 0.45 V past VIN for about 1.5 us on every wake, forward-biasing the drain-well junctions of its PMOS devices
      - high
@@ -230,7 +230,12 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - the VG target of 0.15 V in 50 ns needs 7-12 uA of net pull-down
      - medium
      - target relaxed to 0.1 us (4-6 uA). Twice stage 2's sink ratio cut the ramp's dip from 21.8 to 15.7 mV but took pm_afb to 18.6 deg (ss_cold, 500 uA, 100 pF, 1.95 V), so the target was not met within the pm_afb and iq rows
-     - function_typ (open, -1.83 % at tt), pm_afb_margin and iq rows; Design failures, Light load
+     - function_typ (open, -1.78 % at tt), pm_afb_margin and iq rows; Design failures, Light load
+   * - B1
+     - pm_afb 44.2 deg at ff, -40 C, 1.95 V, 130 uA, 100 pF; compensation 2.006 pF on the kit's model
+     - low
+     - divider MIM C1 10.8 um, Ca 12.2 um
+     - rows pm_afb_cold (46.3 deg), comp_total (1.988 pF). Done
    * - refuted
      - Mp was said to leak most at fs, which no bench runs
      - none

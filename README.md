@@ -42,29 +42,39 @@ notes. `signoff run` leaves the full table in build/signoff/ldo/spec/table.md.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| function | -2.5 to 2.5 % | -2.30 % | ss_hot | extracted |
-| function_typ | -1 to 1 % | -1.83 % (not met) | tt | extracted |
+| function | -2.5 to 2.5 % | -2.26 % | ss_hot | extracted |
+| function_typ | -1 to 1 % | -1.78 % (not met) | tt | extracted |
 | iq | <= 60 uA | 53.4 uA | tt | extracted, routed sequencer |
 | shutdown | <= 1 uA | 0.0045 uA | ff_hot | extracted, routed sequencer |
-| pm | >= 45 deg | 61.3 deg | ff_hot, 0 mA, 100 pF, 1.65 V | extracted |
-| pm_afb | >= 45 deg | 51.2 deg | ff_hot, 500 uA, 100 pF, 1.95 V | extracted |
-| gm | >= 10 dB | 14.0 dB | ff_hot, 50 uA, 100 pF, 1.65 V | extracted |
-| undershoot | <= 200 mV | 137 mV | ss_hot, 1.65 V | extracted |
-| overshoot | <= 200 mV | 93 mV | ss_cold, 1.65 V | extracted |
+| pm | >= 45 deg | 61.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | extracted |
+| pm_afb | >= 45 deg | 51.1 deg | ss_hot, 0 mA, 10 pF, 1.95 V | extracted |
+| gm | >= 10 dB | 14.8 dB | ff_hot, 50 uA, 100 pF, 1.65 V | extracted |
+| undershoot | <= 200 mV | 131 mV | ss_hot, 1.65 V | extracted |
+| overshoot | <= 200 mV | 92 mV | ss_cold, 1.65 V | extracted |
 | loadreg | -1 to 1 % | -0.0015 % | ff_hot | extracted |
 | accuracy | +-2.5 % | 1.65 % | ss_cold | extracted |
 | wake | <= 20 us | 11.4 us | ss_hot, 1.65 V | extracted |
 | startup | <= 3 us | 1.18 us | ss_cold | schematic (ldo_bias) |
-| model | -20 to 20 % | -9.6 % | ss_cold | model against extracted core |
+| model | -20 to 20 % | -8.9 % | ss_cold | model against extracted core |
 | seq_setup | >= 0 ns | 996.4 ns | slow Liberty | routed, extracted |
 | seq_hold | >= 0 ns | 0.194 ns | fast Liberty | routed, extracted |
-| pm_afb_margin (own) | >= 50 deg | 51.2 deg | ff_hot, 500 uA, 100 pF, 1.95 V | extracted |
+| pm_afb_margin (own) | >= 50 deg | 51.1 deg | ss_hot, 0 mA, 10 pF, 1.95 V | extracted |
+| pm_afb_cold (own) | >= 45 deg | 46.3 deg | ff, low passives, -40 C, 130 uA, 100 pF, 1.95 V | extracted |
+| comp_total (own) | <= 2 pF | 1.988 pF | typical passives | kit's MIM model, sizes from the extracted ldo_afb and ldo_sre and the schematic ldo_pass |
 | rail_excursion (own) | <= 0.3 V | 0.044 V | ss_hot, no load, 1.65 V | extracted |
 | ref_trimmed_hot (own) | -1 to 1 %, mean +- 3 sigma | -0.94 % | ff_hot, 105 C | extracted core, schematic ldo_ref |
 | ref_start (own) | <= 3 us | 4.49 us (not met) | ss_cold, sample 20 | schematic ldo_ref |
 | ref_tempco (own) | <= 30 ppm/C | 23.5 ppm/C | tt, 1.95 V | schematic ldo_ref |
 | wake_int (own) | <= 20 us | 11.4 us | ss_hot, 1.65 V | extracted core, schematic ldo_ref |
 | iq_int (own) | <= 60 uA | 56.9 uA | tt | extracted core, schematic ldo_ref, sequencer logic in d_cosim |
+
+The pm rows take 0, 50 and 500 uA, 3 and 10 mA. Between 70 and 200 uA into
+100 pF, where Mp's weak-inversion pole nears the active-feedback loop's
+crossing, pm_afb is at least 51.6 deg at the four locked corners (ff_hot,
+200 uA, 1.95 V; `signoff sim signoff/ldo.toml loop --corner
+tt,ss_cold,ss_hot,ff_hot --at iload=70u,100u,130u,200u --at cload=100p --at
+vdd=1.65,1.95` on 2026-12-24), and pm_afb_cold holds the same loads at ff,
+-40 C.
 
 The sequencer's slack is timed by `make seq-flow` (OpenROAD-flow-scripts,
 sky130hd, 2 cores, about 3 minutes) on the routed, extracted design at both

@@ -100,24 +100,24 @@ OpenROAD flow.
 
 | row | quantity | limit | worst | where | run | source | state |
 |---|---|---|---|---|---|---|---|
-| function_typ | output error after PGOOD, 0 to 10 mA, typical | -1 to 1 % | -1.83 % | tt, start of the ramp from no load | function | extracted | not met |
-| function | output error after PGOOD, 0 to 10 mA | -2.5 to 2.5 % | -2.30 % | ss_hot | function | extracted | met |
+| function_typ | output error after PGOOD, 0 to 10 mA, typical | -1 to 1 % | -1.78 % | tt, start of the ramp from no load | function | extracted | not met |
+| function | output error after PGOOD, 0 to 10 mA | -2.5 to 2.5 % | -2.26 % | ss_hot | function | extracted | met |
 | iq | quiescent current, no load, 1.8 V, 27 C, typical | <= 60 uA | 53.4 uA | tt | iq | extracted, routed sequencer | met |
 | shutdown | sleep current, 1.95 V, 27 C | <= 1 uA | 0.0045 uA | ff_hot | shutdown | extracted, routed sequencer | met |
 | shutdown_hot | sleep current, 1.95 V, 105 C (stretch) | <= 5 uA | 0.149 uA | ff_hot | shutdown | extracted, routed sequencer | met |
-| pm | main-loop phase margin, 0 to 10 mA, 10 to 100 pF | >= 45 deg | 61.3 deg | ff_hot, 0 mA, 100 pF, 1.65 V | loop | extracted | met |
-| pm_stretch | the same (stretch) | >= 60 deg | 61.3 deg | ff_hot, 0 mA, 100 pF, 1.65 V | loop | extracted | met |
-| pm_afb | active-feedback loop phase margin, same points | >= 45 deg | 51.2 deg | ff_hot, 500 uA, 100 pF, 1.95 V | loop | extracted | met |
-| gm | main-loop gain margin, same points | >= 10 dB | 14.0 dB | ff_hot, 50 uA, 100 pF, 1.65 V | loop | extracted | met |
-| undershoot | 0.1 to 10 mA step, 1 us edges, 100 pF | <= 200 mV | 137 mV | ss_hot, 1.65 V | step | extracted | met |
-| overshoot | 10 to 0.1 mA step, 1 us edges, 100 pF | <= 200 mV | 93 mV | ss_cold, 1.65 V | step | extracted | met |
+| pm | main-loop phase margin, 0 to 10 mA, 10 to 100 pF | >= 45 deg | 61.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | loop | extracted | met |
+| pm_stretch | the same (stretch) | >= 60 deg | 61.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | loop | extracted | met |
+| pm_afb | active-feedback loop phase margin, same points | >= 45 deg | 51.1 deg | ss_hot, 0 mA, 10 pF, 1.95 V | loop | extracted | met |
+| gm | main-loop gain margin, same points | >= 10 dB | 14.8 dB | ff_hot, 50 uA, 100 pF, 1.65 V | loop | extracted | met |
+| undershoot | 0.1 to 10 mA step, 1 us edges, 100 pF | <= 200 mV | 131 mV | ss_hot, 1.65 V | step | extracted | met |
+| overshoot | 10 to 0.1 mA step, 1 us edges, 100 pF | <= 200 mV | 92 mV | ss_cold, 1.65 V | step | extracted | met |
 | loadreg | VOUT at 10 mA against no load, 1.65 V | -1 to 1 % | -0.0015 % | ff_hot | loadreg | extracted | met |
 | accuracy | output error before trim, 1 mA, mean +- 3 sigma, 30 samples | +-2.5 % | 1.65 % | ss_cold | accuracy | extracted | met |
 | wake | EN to VOUT within 2 %, 1 mA | <= 20 us | 11.4 us | ss_hot, 1.65 V | wake | extracted | met |
 | startup | bias enable to reference current settled | <= 3 us | 1.18 us | ss_cold | startup | schematic (ldo_bias) | met |
-| model | model's undershoot against the transistors' | -20 to 20 % | -9.6 % | ss_cold | model | model against extracted core | met |
+| model | model's undershoot against the transistors' | -20 to 20 % | -8.9 % | ss_cold | model | model against extracted core | met |
 | model_psr (own) | model's VOUT/VIN at 100 kHz against the transistors', 0.1 and 10 mA, 100 pF | -3 to 3 dB | +0.62 dB | ss_cold | model | model against extracted core | met |
-| model_line (own) | model's line step against the transistors', both edges, 1 and 10 mA, 100 pF | -20 to 20 % | -13.2 % | ss_cold | model | model against extracted core | met |
+| model_line (own) | model's line step against the transistors', both edges, 1 and 10 mA, 100 pF | -20 to 20 % | -13.1 % | ss_cold | model | model against extracted core | met |
 | seq_failures | sequencer bench, failed checks | 0 | 0 | tt | seq_bench | RTL in d_cosim around the model | met |
 | seq_checks | sequencer bench, checks made | >= 10 | 15 | tt | seq_bench | RTL in d_cosim around the model | met |
 | seq_reset | unknown outputs after reset in Icarus | 0 | 0 | tt | seq_reset | RTL and routed netlist | met |
@@ -126,14 +126,22 @@ OpenROAD flow.
 | seq_route | violations after routing | 0 | 0 | detailed routing | seq_flow | routed | met |
 | pgood_valid (own) | PGOOD after VOUT is within 2 %, 1 and 10 mA | >= 0 us | 14.1 us | ss_hot, 1 mA, 1.65 V | wake | extracted | met |
 | wake_peak (own) | highest VOUT on a wake, no load and 1 mA | <= 1.47 V | 1.423 V | ff_hot, no load, 1.95 V | wake | extracted | met |
-| pm_afb_margin (own) | pm_afb held 5 deg above the locked row, same points | >= 50 deg | 51.2 deg | ff_hot, 500 uA, 100 pF, 1.95 V | loop | extracted | met |
+| pm_afb_margin (own) | pm_afb held 5 deg above the locked row, same points | >= 50 deg | 51.1 deg | ss_hot, 0 mA, 10 pF, 1.95 V | loop | extracted | met |
+| pm_afb_cold (own) | pm_afb at ff with low passives, -40 C, 1.95 V, 70 to 200 uA, 100 pF | >= 45 deg | 46.3 deg | 130 uA | loop | extracted | met |
+| comp_total (own) | Cm, Cf, C1 and Ca, each on the kit's MIM model, typical passives | <= 2 pF | 1.988 pF | tt | comp_total | kit model, sizes from the extracted ldo_afb and ldo_sre and the schematic ldo_pass | met |
 | rail_excursion (own) | largest excursion of N1, X, VG, FB or VOUT past VIN or VSS, wake and the sleep after it, no load and 1 mA | <= 0.3 V | 0.044 V | ss_hot, no load, 1.65 V | wake | extracted | met |
 
-The rows of the project's own come from the same run.
+The rows of the project's own come from the same run. The pm rows take 0, 50
+and 500 uA, 3 and 10 mA. Between 70 and 200 uA into 100 pF, where Mp's
+weak-inversion pole nears the active-feedback loop's crossing, pm_afb is at
+least 51.6 deg at the four locked corners (ff_hot, 200 uA, 1.95 V, from
+`signoff sim signoff/ldo.toml loop --corner tt,ss_cold,ss_hot,ff_hot --at
+iload=70u,100u,130u,200u --at cload=100p --at vdd=1.65,1.95`, extracted), and
+46.3 deg at ff with low passives at -40 C (pm_afb_cold).
 
 function_typ is open: with the load ramped in 50 us from no load, VOUT dips
-26 mV at the start of the ramp, while Mp leaves its idle current of about
-7.5 uA, and rises 15 mV above 1.4 V at the end of the ramp down. Four recorded
+25 mV at the start of the ramp, while Mp leaves its idle current of about
+7.5 uA, and rises 14 mV above 1.4 V at the end of the ramp down. Four recorded
 attempts (Design failures, Light load) did not bring it within 1 %.
 
 Quiescent current by block, at tt, 1.8 V, no load, from `make iq-breakdown`

@@ -547,6 +547,12 @@ register errors.
 ## iq and shutdown benches past their time limit in CI
 
 With the drawn cells merged, the iq bench (whole macro, gate-level sequencer, fixed 0.2 ns steps over 32 us) did not finish in 20 minutes on a loaded 8-core run, and shutdown missed it as well once other runs shared the machine. The cause was the kit cells' inner nodes, whose charge lies below ngspice's default chgtol of 10 fC. The step control then ignores them, and with trapezoidal steps of 1 ns or more the counter skips or doubles edges (PGOOD at 23.5 us instead of 26.5 us, or never). Fixed steps of 0.2 ns only hid this. Both decks now set method=gear and chgtol=1e-16 and allow steps of up to 5 ns. iq at tt took 7.6 minutes instead of more than 20 on the same machine and gave 55.48 uA, as before (55.49 uA at fixed 0.5 ns). The iq bench now gives no figure when PGOOD is not at its count (26.5 us).
+On the machine of 2026-12-24 (2.0 GHz cores) the iq run at tt was stopped at
+its 30-minute limit in a clean-clone CI run, and again when run alone, on
+this circuit and on the one before the compensation change alike. Run
+outside signoff it took 36.7 minutes and gave 53.38 uA with PGOOD at
+26.506 us, as before; about 1.2 minutes go to each simulated microsecond
+after EN. Its limit is now 75 minutes.
 ### Routed netlist too slow for the current benches
 The first routed sequencer filled its gaps with decap cells and took the
 flow's default clock tree of clkbuf_8 cells: 125 cells against the 26 of the
