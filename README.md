@@ -32,7 +32,7 @@ high, from the on-chip bandgap ldo_ref, trimmed by a six-bit code.
 ## Results
 
 The headline rows below come from the full `signoff run signoff/ldo.toml` in
-a clean clone of commit 6604e2e on 2026-12-24 (SIGNOFF OPEN: every row met
+a clean clone of commit 893c802 on 2026-12-24 (SIGNOFF OPEN: every row met
 but function_typ and ref_start, which are listed in signoff/pending, and every planted fault caught), as the
 [datasheet](doc/datasheet.md) gives them under Electrical characteristics.
 Extracted means the extracted layouts of ldo_erramp, ldo_afb and ldo_sre with
@@ -120,7 +120,7 @@ make seq-flow # places and routes the sequencer (part of make build)
 make test     # builds everything, runs the own tests, then signoff run on each configuration
 ```
 
-`make` takes about three minutes, two of them in the sequencer's flow, and `make test` about 30 minutes on 8 cores (29 min 17 s for the run above, 32 min for the clean-clone run of 7d13fad), most of it the iq bench's one gate-level run (22 minutes).
+`make` takes about three minutes, two of them in the sequencer's flow, and `make test` 49 min 30 s on the 8 cores of 2.0 GHz here for the run above, most of it the iq bench's one gate-level run (37 minutes alone). The specification's aim of 30 minutes for CI is not met on this machine; on an earlier, faster machine the same run took 29 to 32 minutes.
 
 `.ci/run` installs the Debian packages it needs and calls `make test`. One
 bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.
@@ -299,7 +299,7 @@ about a minute.
 | spice/ | leaf cells (ldo_bias, ldo_erramp, ldo_afb, ldo_sre, ldo_pass), ldo_core, tahr_ldo, the d_cosim view of the sequencer |
 | rtl/ | the sequencer (SystemVerilog) and its make rules |
 | flow/ | the sequencer's OpenROAD flow (config.mk, SDC, run script, corner report), the wrapper with its port cells (ldo_seq_wrap.v) and the script that writes the gate-level SPICE netlist through Yosys's write_spice |
-| benches/ | ngspice decks, one a bench, the loop-margin and loop-gain scripts, the plot and sweep scripts, the supply splitter, the sequencer bench with its checks, and the model bench with its fits, block decks (benches/model/) and records |
+| benches/ | ngspice decks, one a bench, the loop-margin and loop-gain scripts, the compensation total (comp_total.tcl, comp_sum.tcl), the plot and sweep scripts, the supply splitter, the sequencer bench with its checks, and the model bench with its fits, block decks (benches/model/) and records |
 | signoff/ | ldo.toml, the locked limits, the pending list |
 | records/ | the configuration of the records outside CI |
 | tests/ | own tests; cases/ holds their inputs, faults/ the planted faults |

@@ -560,7 +560,7 @@ plain synthesis. iq and shutdown at tt then ran past their 20-minute limit
 (both timed out, on a machine shared with other simulations). The fill is
 now the kit's plain fill cells, which hold no device, and the clock tree is
 built of clkbuf_2 cells (48 cells). shutdown at tt, 1.95 V, 27 C then ran in
-16 minutes (0.00135 uA); iq at tt still timed out at 20 minutes, before the gear steps below; with them it took 12 minutes alone (55.6 uA), and its time limit is 30 minutes.
+16 minutes (0.00135 uA); iq at tt still timed out at 20 minutes, before the gear steps below; with them it took 12 minutes alone (55.6 uA), and its time limit was set to 30 minutes.
 
 ## Reference
 
