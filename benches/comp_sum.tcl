@@ -1,4 +1,5 @@
 # Compensation capacitors: find them in the cells, weigh them alone
+source [file join [file dirname [file normalize [info script]]] trim_search.tcl]
 
 namespace eval comp {
     variable device sky130_fd_pr__cap_mim_m3_1
@@ -188,7 +189,8 @@ proc comp::simulate {folder header sizes} {
     if {[catch {exec ngspice -b $path 2>@1} output]} {
         error "ngspice failed on $path: [string range $output end-400 end]"
     }
-    if {[regexp -line {^.*[Ee]rror.*$} $output line]} {
+    set line [trim::failure $output]
+    if {$line ne ""} {
         error "ngspice: $line"
     }
     read_output $output [dict keys $sizes]
