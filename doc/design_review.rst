@@ -236,6 +236,11 @@ of ldo_bias and ldo_pass, unless the row says otherwise.
      - low
      - divider MIM C1 10.8 um, Ca 12.2 um
      - rows pm_afb_cold (46.3 deg), comp_total (1.988 pF). Done
+   * - B2
+     - internal mode on the drawn ldo_ref: VOUT unsettled at PGOOD, overshoot above 1.47 V; loop breaks and BIAS_EN's first delay misdescribed
+     - medium
+     - datasheet and README narrowed; pin mode until the layout is repaired
+     - open in signoff/pending (ldo_ref-extracted)
    * - refuted
      - Mp was said to leak most at fs, which no bench runs
      - none

@@ -46,8 +46,8 @@ notes. `signoff run` leaves the full table in build/signoff/ldo/spec/table.md.
 | function_typ | -1 to 1 % | -1.78 % (not met) | tt | extracted |
 | iq | <= 60 uA | 53.4 uA | tt | extracted, routed sequencer |
 | shutdown | <= 1 uA | 0.0045 uA | ff_hot | extracted, routed sequencer |
-| pm | >= 45 deg | 61.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | extracted |
-| pm_afb | >= 45 deg | 51.1 deg | ss_hot, 0 mA, 10 pF, 1.95 V | extracted |
+| pm | >= 45 deg | 61.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | extracted; broken at the error amplifier's input (FBI), Av still sensing the divider tap |
+| pm_afb | >= 45 deg | 51.1 deg | ss_hot, 0 mA, 10 pF, 1.95 V | extracted; broken at Av's input with the main loop held open at FBI (with the main loop closed, that break gives a lower margin at light load into 100 pF) |
 | gm | >= 10 dB | 14.8 dB | ff_hot, 50 uA, 100 pF, 1.65 V | extracted |
 | undershoot | <= 200 mV | 131 mV | ss_hot, 1.65 V | extracted |
 | overshoot | <= 200 mV | 92 mV | ss_cold, 1.65 V | extracted |
@@ -62,11 +62,17 @@ notes. `signoff run` leaves the full table in build/signoff/ldo/spec/table.md.
 | pm_afb_cold (own) | >= 45 deg | 46.3 deg | ff, low passives, -40 C, 130 uA, 100 pF, 1.95 V | extracted |
 | comp_total (own) | <= 2 pF | 1.988 pF | typical passives | kit's MIM model, sizes from the extracted ldo_afb and ldo_sre and the schematic ldo_pass |
 | rail_excursion (own) | <= 0.3 V | 0.044 V | ss_hot, no load, 1.65 V | extracted |
-| ref_trimmed_hot (own) | -1 to 1 %, mean +- 3 sigma | -0.94 % | ff_hot, 105 C | extracted core, schematic ldo_ref |
+| ref_trimmed_hot (own) | -1 to 1 %, mean +- 3 sigma | -0.94 % | ff_hot, 105 C | extracted core, schematic ldo_ref; fails at ff_hot with the drawn ldo_ref |
 | ref_start (own) | <= 3 us | 4.49 us (not met) | ss_cold, sample 20 | schematic ldo_ref |
 | ref_tempco (own) | <= 30 ppm/C | 23.5 ppm/C | tt, 1.95 V | schematic ldo_ref |
-| wake_int (own) | <= 20 us | 11.4 us | ss_hot, 1.65 V | extracted core, schematic ldo_ref |
+| wake_int (own) | <= 20 us | 11.4 us | ss_hot, 1.65 V | extracted core, schematic ldo_ref; fails with the drawn ldo_ref |
 | iq_int (own) | <= 60 uA | 56.9 uA | tt | extracted core, schematic ldo_ref, sequencer logic in d_cosim |
+
+With the drawn ldo_ref the internal mode fails: at tt, -40 C, 1.95 V VOUT has
+not settled when PGOOD is asserted and overshoots far above 1.47 V, at the
+cold corners at 1.65 V VOUT overshoots above 1.47 V, and ref_trimmed_hot fails
+at ff_hot. The internal-mode rows hold on ldo_ref's schematic alone; until the
+layout is repaired, use the pin mode.
 
 The pm rows take 0, 50 and 500 uA, 3 and 10 mA. Between 70 and 200 uA into
 100 pF, where Mp's weak-inversion pole nears the active-feedback loop's

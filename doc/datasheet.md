@@ -20,7 +20,8 @@ code on TRIM5..TRIM0, which you choose once per part on VOUT.
 
 In sleep the macro draws under 1 uA and holds VOUT at 0 V. When you raise EN,
 a clocked sequencer enables the bias, the amplifiers and the pass device in
-order, and asserts PGOOD once VOUT has settled.
+order, and asserts PGOOD once VOUT has settled (in internal mode only on
+ldo_ref's schematic; see Internal mode).
 
 ## Block diagram
 
@@ -105,9 +106,9 @@ OpenROAD flow.
 | iq | quiescent current, no load, 1.8 V, 27 C, typical | <= 60 uA | 53.4 uA | tt | iq | extracted, routed sequencer | met |
 | shutdown | sleep current, 1.95 V, 27 C | <= 1 uA | 0.0045 uA | ff_hot | shutdown | extracted, routed sequencer | met |
 | shutdown_hot | sleep current, 1.95 V, 105 C (stretch) | <= 5 uA | 0.149 uA | ff_hot | shutdown | extracted, routed sequencer | met |
-| pm | main-loop phase margin, 0 to 10 mA, 10 to 100 pF | >= 45 deg | 61.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | loop | extracted | met |
+| pm | main-loop phase margin, broken at the error amplifier's input (FBI) with Av still sensing the divider tap, 0 to 10 mA, 10 to 100 pF | >= 45 deg | 61.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | loop | extracted | met |
 | pm_stretch | the same (stretch) | >= 60 deg | 61.5 deg | ff_hot, 0 mA, 100 pF, 1.65 V | loop | extracted | met |
-| pm_afb | active-feedback loop phase margin, same points | >= 45 deg | 51.1 deg | ss_hot, 0 mA, 10 pF, 1.95 V | loop | extracted | met |
+| pm_afb | active-feedback loop phase margin, broken at Av's input with the main loop held open at FBI (with the main loop closed, that break gives a lower margin at light load into 100 pF), same points | >= 45 deg | 51.1 deg | ss_hot, 0 mA, 10 pF, 1.95 V | loop | extracted | met |
 | gm | main-loop gain margin, same points | >= 10 dB | 14.8 dB | ff_hot, 50 uA, 100 pF, 1.65 V | loop | extracted | met |
 | undershoot | 0.1 to 10 mA step, 1 us edges, 100 pF | <= 200 mV | 131 mV | ss_hot, 1.65 V | step | extracted | met |
 | overshoot | 10 to 0.1 mA step, 1 us edges, 100 pF | <= 200 mV | 92 mV | ss_cold, 1.65 V | step | extracted | met |
@@ -156,12 +157,12 @@ then counts CLK periods. Its parameters set the counts.
 
 | step | asserted | when | parameter |
 |---|---|---|---|
-| 1 | BIAS_EN (bias on) | 1 to 2 CLK periods after EN rises | two-flop synchroniser |
+| 1 | BIAS_EN (bias on) | within 2 CLK periods after EN rises, and within one when EN rises while CLK is high | two-flop synchroniser, clocked through the AND of EN and CLK at the port |
 | 2 | AMP_EN (amplifiers on) | 3 periods after BIAS_EN | AMP_CYCLES = 3 |
 | 3 | PASS_EN (pass device released through the soft start) | 2 periods after AMP_EN | PASS_CYCLES = 2 |
 | 4 | PGOOD | 19 periods after PASS_EN | PGOOD_CYCLES = 19 |
 
-At 1 MHz, PGOOD is therefore asserted 25 to 26 us after EN. In the run
+At 1 MHz, PGOOD is therefore asserted at most 26 us after EN. In the run
 behind the wake curve below (ss_hot, 1.65 V, 1 mA, EN rising at 2.0 us),
 BIAS_EN rises at 3.5 us, AMP_EN at 6.5 us, PASS_EN at 8.5 us and PGOOD at
 27.5 us. VOUT stays near 0 V until about 11.6 us, then rises and is within
@@ -229,10 +230,16 @@ point a start from zero at its temperature. The box over -40 to 105 C is
 
 ### Internal mode
 
-The rows below are the project's own and come from the same clean-clone run
-as the table above. The regulator's benches simulate ldo_ref's schematic with
-the core's drawn cells extracted, because the extracted ldo_ref does not yet
-start within 3 us (Layout).
+With the drawn ldo_ref the internal mode fails. With its extracted netlist in
+the whole macro (REF_SEL high, code 100000, 1 mA and 100 pF on VOUT, CLK at
+1 MHz), at tt, -40 C and 1.95 V VOUT has not settled when PGOOD is asserted
+and overshoots far above 1.47 V; at the cold corners at 1.65 V VOUT overshoots
+above 1.47 V; and ref_trimmed_hot fails at ff_hot. Until the layout is
+repaired (Layout), use the pin mode.
+
+The rows below are the project's own and hold on ldo_ref's schematic alone:
+the regulator's benches simulate it with the core's drawn cells extracted.
+They come from the same clean-clone run as the table above.
 
 | row | quantity | limit | worst | where | run | state |
 |---|---|---|---|---|---|---|
@@ -287,10 +294,15 @@ overshoot into 100 pF is 90 mV. Most of the undershoot comes in the first
 
 `make sheet-loop`, from `signoff sim signoff/ldo.toml loop --corner tt --at
 vdd=1.8 --at temp=27 --at iload=0,10m --at cload=10p,100p`: extracted core, main loop
-broken at the divider tap with the active-feedback loop closed, Middlebrook's
-loop gain from double injection (benches/bode.tcl). In these runs the phase
-margin is 69.2 deg at no load and 100 pF, and 79.6 to 80.9 deg at the other
-three points, with the unity-gain crossing between 361 and 410 kHz.
+broken at the error amplifier's input (FBI) with Av still sensing the divider
+tap, Middlebrook's loop gain from double injection (benches/bode.tcl). The
+active-feedback loop (pm_afb) is broken at Av's input with the main loop held
+open at FBI; with the main loop closed, that break gives a lower margin at
+light load into 100 pF. A break at the divider tap itself, ahead of both FBI
+and Av's input, opens both loops at once and is not what the pm rows measure.
+In these runs the phase margin is 69.2 deg at no load and 100 pF, and 79.6 to
+80.9 deg at the other three points, with the unity-gain crossing between 361
+and 410 kHz.
 
 ### Quiescent current against temperature
 
@@ -415,7 +427,8 @@ each, VBG overshot to 1.3 V during start-up and the injection started again.
 `signoff run signoff/ldo_ref.toml` judges the drawn cell on its own bench,
 VBG at the nominal code 6 us after EN (0.4977-0.4995 V over the four corners,
 against 0.5 V +- 3 %).
-The regulator's benches still simulate ldo_ref's schematic. On the extracted
+The regulator's benches still simulate ldo_ref's schematic, and with the
+extracted cell the internal mode fails (Internal mode). On the extracted
 cell the start-up from zero takes 3.7-7.0 us at the four corners (nominal
 samples, ref_start allows 3 us) and VBG peaks at 0.91-1.15 V, and at tt,
 -40 C and 1.95 V VBG has not settled 12 us after EN, because 35-75 fF of wire
