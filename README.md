@@ -32,7 +32,7 @@ high, from the on-chip bandgap ldo_ref, trimmed by a six-bit code.
 ## Results
 
 The headline rows below come from the full `signoff run signoff/ldo.toml` in
-a clean clone of commit 893c802 on 2026-12-24 (SIGNOFF OPEN: every row met
+a clean clone of commit 08fa545 on 2026-12-24 (SIGNOFF OPEN: every row met
 but function_typ and ref_start, which are listed in signoff/pending, and every planted fault caught), as the
 [datasheet](doc/datasheet.md) gives them under Electrical characteristics.
 Extracted means the extracted layouts of ldo_erramp, ldo_afb and ldo_sre with
@@ -126,7 +126,7 @@ make seq-flow # places and routes the sequencer (part of make build)
 make test     # builds everything, runs the own tests, then signoff run on each configuration
 ```
 
-`make` takes about three minutes, two of them in the sequencer's flow, and `make test` 49 min 30 s on the 8 cores of 2.0 GHz here for the run above, most of it the iq bench's one gate-level run (37 minutes alone). The specification's aim of 30 minutes for CI is not met on this machine; on an earlier, faster machine the same run took 29 to 32 minutes.
+`make` takes about three minutes, two of them in the sequencer's flow, and `make test` 36 minutes on the 8 AMD EPYC cores here for the run above, most of it the iq bench's one gate-level run (27 minutes). The specification's aim of 30 minutes for CI is not met on this machine; the run of 893c802, with the same figures, took 49 min 30 s on another machine's 8 cores of 2.0 GHz.
 
 `.ci/run` installs the Debian packages it needs and calls `make test`. One
 bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`.

@@ -85,7 +85,7 @@ with the clock.
 
 The limits are the specification's, and rows marked (own) are the project's
 additions. Every worst figure comes from one full `signoff run
-signoff/ldo.toml` in a clean clone of commit 893c802 on 2026-12-24 (`.ci/run`,
+signoff/ldo.toml` in a clean clone of commit 08fa545 on 2026-12-24 (`.ci/run`,
 which runs `make test`), at the four
 locked corners: tt (1.8 V, 27 C), ss_cold (1.65 V, -40 C), ss_hot (1.65 V,
 105 C) and ff_hot (1.95 V, 105 C), at the supply and load points of each row.
